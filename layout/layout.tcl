@@ -1,0 +1,386 @@
+namespace eval layout {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # KIT MINIMUMS (nm)
+    variable rule
+    array set rule {
+        diff_width      150
+        gate_length     130
+        poly_width      130
+        poly_space      180
+        poly_end        180
+        diff_end        230
+        cont_size       160
+        cont_space      180
+        cont_diff       70
+        cont_poly       70
+        cont_gate       110
+        m1_cont         50
+        m1_width        160
+        m1_space        180
+        m2_width        200
+        via1_size       190
+        diff_space      210
+    }
+
+    variable commands {}
+    variable cell ""
+    variable width 0
+    variable columns {}
+    variable rows
+    variable ports {}
+}
+
+# UNITS
+proc layout::nm {um} {
+    if {![string is double -strict $um]} {
+        error "layout: '$um' is not a number"
+    }
+    return [expr {int(round($um * 1000.0))}]
+}
+
+proc layout::um {nm} {
+    return [format %.3f [expr {$nm / 1000.0}]]
+}
+
+proc layout::require {what value limit} {
+    if {$value < $limit} {
+        error "layout: $what [um $value] um is below the kit's minimum of [um $limit] um"
+    }
+}
+
+proc layout::emit {line} {
+    variable commands
+    lappend commands $line
+}
+
+# SHAPES
+proc layout::paint {layer x0 y0 x1 y1} {
+    if {$x1 <= $x0 || $y1 <= $y0} {
+        error "layout: empty $layer rectangle [um $x0] [um $y0] [um $x1] [um $y1]"
+    }
+    emit "box [um $x0]um [um $y0]um [um $x1]um [um $y1]um"
+    emit "paint $layer"
+}
+
+proc layout::m1 {x0 y0 x1 y1} {
+    variable rule
+    require "Metal1 width" [expr {min($x1 - $x0, $y1 - $y0)}] $rule(m1_width)
+    paint m1 $x0 $y0 $x1 $y1
+}
+
+proc layout::m2 {x0 y0 x1 y1} {
+    variable rule
+    require "Metal2 width" [expr {min($x1 - $x0, $y1 - $y0)}] $rule(m2_width)
+    paint m2 $x0 $y0 $x1 $y1
+}
+
+# Via1 centred on (x, y), with the technology LEF's Via1_XX landings.
+proc layout::via1 {x y} {
+    set half 100
+    paint v1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    paint m1 [expr {$x - 145}] [expr {$y - 105}] [expr {$x + 145}] [expr {$y + 105}]
+    paint m2 [expr {$x - 145}] [expr {$y - 100}] [expr {$x + 145}] [expr {$y + 100}]
+}
+
+# CELL FRAME
+proc layout::begin {name sites} {
+    variable commands {}
+    variable cell $name
+    variable width
+    variable columns {}
+    variable ports {}
+    variable rows
+    array unset rows
+    if {![string is integer -strict $sites] || $sites < 1} {
+        error "layout: cell width must be a whole number of sites, got '$sites'"
+    }
+    set width [expr {$sites * [nm $::template::site_width]}]
+    emit "drc off"
+    emit "load $name -silent"
+    emit "snap internal"
+}
+
+proc layout::frame {} {
+    variable width
+    set height [nm $::template::height]
+    set half_rail [expr {[nm $::template::rail_width] / 2}]
+
+    # rails
+    paint m1 0 [expr {-$half_rail}] $width $half_rail
+    paint m1 0 [expr {$height - $half_rail}] $width [expr {$height + $half_rail}]
+
+    # ties
+    paint psd 0 [nm $::template::ptap_y0] $width [nm $::template::ptap_y1]
+    paint nsd 0 [nm $::template::ntap_y0] $width [nm $::template::ntap_y1]
+    set size [nm $::template::tap_contact_size]
+    set pitch [nm $::template::tap_contact_pitch]
+    for {set x [nm $::template::tap_contact_x0]} {$x + $size <= $width} {incr x $pitch} {
+        paint psc $x [expr {-$size / 2}] [expr {$x + $size}] [expr {$size / 2}]
+        paint nsc $x [expr {$height - $size / 2}] [expr {$x + $size}] [expr {$height + $size / 2}]
+    }
+
+    # nwell
+    set extend [nm $::template::nwell_x_extend]
+    paint nwell [expr {-$extend}] [nm $::template::nwell_bottom] [expr {$width + $extend}] [nm $::template::nwell_top]
+}
+
+# DEVICE ROWS
+# A row is a diffusion strip of one type. Columns are placed from the left
+# edge: {d WIDTH} is diffusion between gates, {g LENGTH} a gate, {gap WIDTH}
+# a break in the diffusion. Every width is in um.
+proc layout::columns {x_start specs} {
+    variable rule
+    variable columns {}
+    set x [nm $x_start]
+    foreach spec $specs {
+        lassign $spec kind size
+        set size [nm $size]
+        switch -- $kind {
+            g {
+                require "gate length" $size $rule(gate_length)
+            }
+            d - gap {
+                require "diffusion column" $size 0
+            }
+            default {
+                error "layout: unknown column kind '$kind'"
+            }
+        }
+        lappend columns [list $kind $x [expr {$x + $size}]]
+        set x [expr {$x + $size}]
+    }
+    return $x
+}
+
+proc layout::column {index} {
+    variable columns
+    if {$index < 0 || $index >= [llength $columns]} {
+        error "layout: no column $index"
+    }
+    return [lindex $columns $index]
+}
+
+proc layout::cx {index} {
+    lassign [column $index] kind x0 x1
+    return [expr {($x0 + $x1) / 2}]
+}
+
+proc layout::cleft {index} {
+    return [lindex [column $index] 1]
+}
+
+proc layout::cright {index} {
+    return [lindex [column $index] 2]
+}
+
+# Diffusion of row NAME (n or p) from column FIRST to column LAST, y0 to y1.
+proc layout::diffusion {name type first last y0 y1} {
+    variable rule
+    variable rows
+    set y0 [nm $y0]
+    set y1 [nm $y1]
+    require "device width" [expr {$y1 - $y0}] $rule(diff_width)
+    foreach end [list $first $last] {
+        lassign [column $end] kind
+        if {$kind ne "d"} {
+            error "layout: row $name must start and end on a diffusion column"
+        }
+    }
+    set x0 [cleft $first]
+    set x1 [cright $last]
+    foreach index [list $first $last] {
+        require "diffusion end" [expr {[cright $index] - [cleft $index]}] $rule(diff_end)
+    }
+    for {set index $first} {$index <= $last} {incr index} {
+        lassign [column $index] kind cx0 cx1
+        if {$kind eq "gap"} {
+            error "layout: row $name crosses the gap in column $index"
+        }
+    }
+    paint [expr {$type eq "n" ? "ndiff" : "pdiff"}] $x0 $y0 $x1 $y1
+    set rows($name) [list $type $first $last $y0 $y1]
+}
+
+proc layout::row_span {name} {
+    variable rows
+    if {![info exists rows($name)]} {
+        error "layout: no row $name"
+    }
+    return $rows($name)
+}
+
+# Gate poly in column INDEX from y0 to y1 (um), usually across both rows.
+proc layout::gate {index y0 y1} {
+    variable rule
+    lassign [column $index] kind x0 x1
+    if {$kind ne "g"} {
+        error "layout: column $index is not a gate column"
+    }
+    paint poly $x0 [nm $y0] $x1 [nm $y1]
+}
+
+# Poly pad with one contact, centred at (x, y) nm, and its Metal1.
+proc layout::poly_contact {x y} {
+    variable rule
+    set half [expr {$rule(cont_size) / 2}]
+    set pad [expr {$half + $rule(cont_poly)}]
+    paint poly [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    paint pc [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    set ext [expr {$half + $rule(m1_cont)}]
+    paint m1 [expr {$x - $half}] [expr {$y - $ext}] [expr {$x + $half}] [expr {$y + $ext}]
+}
+
+# Poly pad for gate column INDEX at height y (um), shifted by offset (um) to
+# keep clear of a neighbouring Metal1 bar. The poly joins the gate.
+proc layout::gate_pad {index y {offset 0}} {
+    variable rule
+    lassign [column $index] kind x0 x1
+    if {$kind ne "g"} {
+        error "layout: column $index is not a gate column"
+    }
+    set x [expr {($x0 + $x1) / 2 + [nm $offset]}]
+    set y [nm $y]
+    poly_contact $x $y
+    set pad [expr {$rule(cont_size) / 2 + $rule(cont_poly)}]
+    paint poly [expr {min($x0, $x - $pad)}] [expr {$y - $pad}] [expr {max($x1, $x + $pad)}] [expr {$y + $pad}]
+    return [list $x $y]
+}
+
+# Diffusion contacts stacked in column INDEX of row NAME, between y0 and y1
+# (um, the Metal1 extent). Returns the Metal1 rectangle in nm.
+proc layout::contacts {name index y0 y1} {
+    variable rule
+    lassign [row_span $name] type first last ry0 ry1
+    lassign [column $index] kind x0 x1
+    if {$kind ne "d"} {
+        error "layout: column $index is not a diffusion column"
+    }
+    set y0 [nm $y0]
+    set y1 [nm $y1]
+    set size $rule(cont_size)
+    set pitch [expr {$size + $rule(cont_space)}]
+    set x [expr {($x0 + $x1) / 2}]
+
+    # contact to gate
+    foreach neighbour [list [expr {$index - 1}] [expr {$index + 1}]] {
+        if {$neighbour < $first || $neighbour > $last} {
+            continue
+        }
+        lassign [column $neighbour] nkind nx0 nx1
+        if {$nkind eq "g"} {
+            set gap [expr {min(abs($nx0 - ($x + $size / 2)), abs(($x - $size / 2) - $nx1))}]
+            require "contact to gate space" $gap $rule(cont_gate)
+        }
+    }
+    if {$index == $first || $index == $last} {
+        set edge [expr {$index == $first ? ($x - $size / 2) - $x0 : $x1 - ($x + $size / 2)}]
+        require "diffusion beyond contact" $edge $rule(cont_diff)
+    }
+
+    # stack
+    set lo [expr {max($y0 + $rule(m1_cont), $ry0 + $rule(cont_diff))}]
+    set hi [expr {min($y1 - $rule(m1_cont), $ry1 - $rule(cont_diff))}]
+    set count [expr {($hi - $lo + $rule(cont_space)) / $pitch}]
+    if {$count < 1} {
+        error "layout: no room for a contact in column $index of row $name"
+    }
+    set used [expr {$count * $pitch - $rule(cont_space)}]
+    set start [expr {$lo + (($hi - $lo - $used) / 2 / 5) * 5}]
+    set layer [expr {$type eq "n" ? "ndc" : "pdc"}]
+    for {set i 0} {$i < $count} {incr i} {
+        set cy [expr {$start + $i * $pitch}]
+        paint $layer [expr {$x - $size / 2}] $cy [expr {$x + $size / 2}] [expr {$cy + $size}]
+    }
+    set m1_y0 [expr {$start - $rule(m1_cont)}]
+    set m1_y1 [expr {$start + $used + $rule(m1_cont)}]
+    paint m1 [expr {$x - $size / 2}] $m1_y0 [expr {$x + $size / 2}] $m1_y1
+    return [list [expr {$x - $size / 2}] $m1_y0 [expr {$x + $size / 2}] $m1_y1]
+}
+
+# Contacts in column INDEX of row NAME tied to the rail of their row.
+proc layout::to_rail {name index y0 y1} {
+    lassign [row_span $name] type
+    lassign [contacts $name $index $y0 $y1] x0 m1_y0 x1 m1_y1
+    set half_rail [expr {[nm $::template::rail_width] / 2}]
+    if {$type eq "n"} {
+        paint m1 $x0 0 $x1 $m1_y1
+    } else {
+        paint m1 $x0 $m1_y0 $x1 [nm $::template::height]
+    }
+}
+
+# Vertical Metal1 bar over column INDEX, y0 to y1 in um, width in um.
+proc layout::bar {index y0 y1 {bar_width 0.16}} {
+    set x [cx $index]
+    set half [expr {[nm $bar_width] / 2}]
+    m1 [expr {$x - $half}] [nm $y0] [expr {$x + $half}] [nm $y1]
+}
+
+# Horizontal Metal1 strap centred on y (um), from x0 to x1 (nm), height in um.
+proc layout::strap {y x0 x1 {strap_height 0.16}} {
+    set y [nm $y]
+    set half [expr {[nm $strap_height] / 2}]
+    m1 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+}
+
+# PORTS
+# A port label on Metal1 over the rectangle (um); order sets the LEF order.
+proc layout::port {name order class use x0 y0 x1 y1} {
+    variable ports
+    foreach value [list $x0 $y0 $x1 $y1] {
+        nm $value
+    }
+    emit "box ${x0}um ${y0}um ${x1}um ${y1}um"
+    emit "label $name c m1"
+    emit "port make $order"
+    emit "port class $class"
+    emit "port use $use"
+    lappend ports $name
+}
+
+proc layout::finish {} {
+    variable width
+    variable ports
+    variable cell
+    set height [nm $::template::height]
+    set half_rail [expr {[nm $::template::rail_width] / 2}]
+    set order [expr {[llength $ports] + 1}]
+
+    # supply ports
+    emit "box 0um [um [expr {$height - $half_rail}]]um [um $width]um [um [expr {$height + $half_rail}]]um"
+    emit "label VDD c m1"
+    emit "port make $order"
+    emit "port class inout"
+    emit "port use power"
+    emit "port shape abutment"
+    emit "box 0um [um [expr {-$half_rail}]]um [um $width]um [um $half_rail]um"
+    emit "label VSS c m1"
+    emit "port make [expr {$order + 1}]"
+    emit "port class inout"
+    emit "port use ground"
+    emit "port shape abutment"
+
+    # boundary and abstract
+    emit "property FIXED_BBOX {0 0 [um $width] [um $height]}"
+    emit "property LEFclass CORE"
+    emit "property LEFsite CoreSite"
+    emit "property LEFsymmetry {X Y}"
+    emit "select top cell"
+    emit "save $cell"
+    emit "gds write $cell.gds"
+    emit "lef write -nomaster"
+    emit "quit -noprompt"
+}
+
+# Writes the collected Magic commands to FILE, headed by the generator line.
+proc layout::write {file source} {
+    variable commands
+    set handle [open $file.tmp w]
+    puts $handle "# Generated by layout/ from $source; do not edit."
+    foreach line $commands {
+        puts $handle $line
+    }
+    close $handle
+    file rename -force $file.tmp $file
+}
