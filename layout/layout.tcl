@@ -384,3 +384,30 @@ proc layout::write {file source} {
     close $handle
     file rename -force $file.tmp $file
 }
+
+# Registers row NAME without painting, for rows drawn as several rectangles.
+proc layout::row {name type first last y0 y1} {
+    variable rule
+    variable rows
+    set y0 [nm $y0]
+    set y1 [nm $y1]
+    require "device width" [expr {$y1 - $y0}] $rule(diff_width)
+    set rows($name) [list $type $first $last $y0 $y1]
+}
+
+# Diffusion rectangle in um, for notched rows such as a narrow keeper.
+proc layout::diff {type x0 y0 x1 y1} {
+    variable rule
+    set x0 [nm $x0]
+    set y0 [nm $y0]
+    set x1 [nm $x1]
+    set y1 [nm $y1]
+    require "diffusion width" [expr {min($x1 - $x0, $y1 - $y0)}] $rule(diff_width)
+    paint [expr {$type eq "n" ? "ndiff" : "pdiff"}] $x0 $y0 $x1 $y1
+}
+
+# A plain label on Metal1 naming an inner net, such as a storage node.
+proc layout::label {name x0 y0 x1 y1} {
+    emit "box ${x0}um ${y0}um ${x1}um ${y1}um"
+    emit "label $name c m1"
+}

@@ -28,7 +28,6 @@ proc cdl::read_point {path} {
     close $chan
 
     set child [interp create -safe]
-    interp limit $child command -value [expr {[$child eval {info cmdcount}] + 100000}]
     try {
         if {[catch {$child eval $script} message]} {
             error "$path: $message"

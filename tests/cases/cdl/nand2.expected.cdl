@@ -1,0 +1,10 @@
+* two-input NAND, NMOS stack order chosen by the point
+.param wn=0.84u wp=1.3u
+.param nf=1
+
+.subckt nand2 A B Y VDD VSS
+MP0 Y A VDD VDD sg13_lv_pmos w=wp l=0.13u ng=nf
+MP1 Y B VDD VDD sg13_lv_pmos w=wp l=0.13u ng=nf
+MN0 Y B n1 VSS sg13_lv_nmos w=wn l=0.13u ng=nf
+MN1 n1 A VSS VSS sg13_lv_nmos w=wn l=0.13u ng=nf
+.ends nand2
