@@ -1,0 +1,83 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+proc fail {message} {
+    puts stderr "draw: $message"
+    exit 1
+}
+
+proc run_magic {folder cell} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        fail "PDK_ROOT is not set"
+    }
+    set rcfile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    if {![file isfile $rcfile]} {
+        fail "no Magic setup at $rcfile"
+    }
+    if {[auto_execok magic] eq ""} {
+        fail "magic is not on PATH"
+    }
+
+    # Magic stops a script at its first error and still exits 0, so the
+    # transcript is read for the error and the outputs are checked.
+    set transcript [file join $folder magic.out]
+    set status [catch {
+        exec sh -c "cd \"$folder\" && exec magic -dnull -noconsole -rcfile \"$rcfile\" $cell.magic.tcl" \
+            < /dev/null > $transcript 2>@1
+    } message]
+    set handle [open $transcript]
+    set text [read $handle]
+    close $handle
+    if {$status} {
+        fail "$cell: magic failed: $message"
+    }
+    foreach line [split $text \n] {
+        if {[regexp {^Error|error while|invalid command} $line]} {
+            fail "$cell: $line (transcript in $transcript)"
+        }
+    }
+    foreach output [list $cell.gds $cell.lef] {
+        if {![file isfile [file join $folder $output]]} {
+            fail "$cell: magic wrote no $output (transcript in $transcript)"
+        }
+    }
+}
+
+proc draw {cell} {
+    global root env
+    set folder [file join $root build cells $cell]
+    set script [file join $folder $cell.magic.tcl]
+    if {![file isfile $script]} {
+        fail "no generated script $script"
+    }
+
+    # stale outputs
+    foreach stale [list $cell.mag $cell.ext $cell.gds $cell.lef] {
+        file delete -force [file join $folder $stale]
+    }
+
+    run_magic $folder $cell
+
+    # pSD bands
+    namespace eval :: [list source [file join $root template sg13g2.tcl]]
+    set bands {}
+    foreach band $::template::psd_bands {
+        lappend bands [join $band :]
+    }
+    set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+    set gds [file join $folder $cell.gds]
+    if {[catch {exec $python [file join $root layout psd_bands.py] $gds $cell $::template::psd_x_extend {*}$bands 2>@1} message]} {
+        fail "$cell: pSD bands: $message"
+    }
+
+    # build views
+    file mkdir [file join $root build gds] [file join $root build lef]
+    file copy -force $gds [file join $root build gds $cell.gds]
+    file copy -force [file join $folder $cell.lef] [file join $root build lef $cell.lef]
+}
+
+if {[llength $argv] != 1} {
+    puts stderr "usage: tclsh layout/draw.tcl CELL"
+    exit 2
+}
+draw [lindex $argv 0]

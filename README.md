@@ -1,0 +1,44 @@
+# durablesizer
+
+durablesizer is a radiation-tolerant cell library for IHP SG13G2 at 1.2 V, and the Tcl sizing loop that makes it. The cells serve the configuration memory and routing of a radiation-tolerant eFPGA tile. They come from the temporal pulse latch with redundant skewed clocks (Redundant Skewed Clocking of Pulse-Clocked Latches, sections 2.2 and 3.2 to 3.4), re-sized for the kit's sg13_lv devices.
+
+Every cell is a row cell on the kit's CoreSite (0.48 um by 3.78 um). It carries its own well ties and abuts sg13g2_stdcell on both sides. Each layout is drawn by a Magic Tcl script that the project's layout procedures (`layout/`) generate from the cell's sizing variables and the template (`template/sg13g2.tcl`), which is derived from the kit's LEF and GDS.
+
+## Cells
+
+| Cell | Function | Ports | State |
+|---|---|---|---|
+| dur_maj3_1 | three-input majority | A, B, C, X | drawn |
+| dur_celem_1 | static Muller C-element, X follows A when A equals B | A, B, X | drawn |
+| dur_plat_1 | pulse-clocked latch, transparent while P is high | D, P, Q | drawn |
+| dur_pgen_2 | pulse generator for 16 latches | CK, P | not built |
+| dur_cfgbit_1 | three pulse latches, voter with non-redundant mode, readback | D, PA, PB, PC, NRM, RE, Q, RB | not built |
+| dur_rmux2_1, dur_rmux4_2, dur_rbuf_4, dur_dfilt_1, dur_pdly_1, dur_majnr_1 | routing and clocking cells | | not built |
+
+What is not built or not met yet stands in `signoff/pending`.
+
+## Tools
+
+The flow needs these on PATH, as installed on the project's machines:
+
+- Magic 8.3 with the kit's ihp-sg13g2 setup, netgen, KLayout and ngspice
+- tclsh 8.6 and GNU make
+- the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`
+- a Python with the klayout module in `$PYTHON_EXE`
+- `signoff`, the machine's sign-off command (`signoff help`)
+
+## Use
+
+```
+make            # build every cell under build/
+make test       # the tcltest suite, then signoff run signoff/durable.toml
+make views      # copy the generated Magic scripts into cells/
+```
+
+`make` writes only under `build/`: the generated Magic script, the GDS with the kit's flat pSD bands, Magic's LEF, and the CDL with the chosen sizing values (`build/cdl/NAME.cdl`, the schematic that sign-off compares the layout with). The committed scripts in `cells/NAME/NAME.magic.tcl` are copies made by `make views`, and sign-off checks that they equal the rebuilt ones.
+
+The test command is `make test`. Its tcltest runner (`tests/all.tcl`) ends with a line "N passed, N failed". A failing case that stands in `signoff/pending` is printed as a listed miss and does not fail the run.
+
+## Sign-off
+
+The library is judged by `signoff run signoff/durable.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `signoff/durable.limits.toml` is the specification's part and is kept equal to the locked copy.
