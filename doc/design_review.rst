@@ -1,23 +1,24 @@
 Design review
 =============
 
-The plan of the library had one design review before any design work, by
-reviewers with no part in it. Every finding comes with a concrete case worked
-through the plan at the worst corner, with real loads and mode changes, and the
-plan now carries every fix. No requirement was eased. Findings 3 and 10 follow
-from arithmetic and finding 5 from the flow's placement scripts. Findings 1, 2
-and 9 come from reasoning, and findings 4, 6, 7 and 8 from runs that have not
-been repeated in this project.
+The plan of the library was reviewed four times by readers with no part in
+it, the first time before any design work. Every finding comes with a concrete
+case worked through the plan at the worst corner, with real loads and mode
+changes, and the plan (durablesizer architecture) now carries every fix. No
+requirement was eased. A failing case is given as it stood against the plan
+of its round, and the fix is the rule as the plan now states it.
 
-A second set of cases was taken later from reading the plan and the
-specification. None of them was simulated.
-
-Where a covering test does not exist yet, the table gives the key under which
-it stands in the pending list. Keys that start with ``durable`` are rows of
-``signoff``, and the others are project rows that ``signoff`` does not check.
+Where the covering test or run does not exist yet, the table gives the key
+under which it stands in the pending list. Keys that start with ``durable``
+are checks and rows of ``signoff``, and the others are parts of the project
+that ``signoff`` does not check.
 
 First review
 ------------
+
+Findings 3 and 10 follow from arithmetic and finding 5 from the flow's
+placement scripts. Findings 1, 2 and 9 come from reasoning, and findings 4, 6,
+7 and 8 from runs that have not been repeated in this project.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +51,9 @@ First review
        Setup, hold and pulse width on PA, PB and PC are measured by our own
        bench, because ``signoff`` does not simulate constraints under
        ``vectors``.
-     - ``durable:logic`` (``signoff run --only logic``) and
-       ``bench:cfgbit_timing`` with its short tests.
+     - ``signoff run --only logic`` on dur_cfgbit_1, which stands under
+       ``library:dur_cfgbit_1``, and ``bench:cfgbit_timing`` with its short
+       tests.
    * - 3
      - With the flow platform's 0.48 um Metal1 pitch a 3.78 um row is 7.875
        pitches, so a pin sees eight vertical track phases. A 0.26 um pin bar
@@ -63,10 +65,9 @@ First review
        origin on that grid. The counter takes its phases from the row origins
        and fails when the row height is not a whole number of pitches or an
        origin is off grid.
-     - The layout procedures draw each signal pin to hold a Via1 landing on
-       two Metal2 tracks at one Metal1 track (``tests/layout.test``). The
-       counter cases (the 0.26 um bar at eight phases, a 0.48 um Metal1 pitch
-       that must fail, every placed instance of the routed block) stand under
+     - Pins are drawn to the two-track rule but not yet counted. The counter
+       cases (the 0.26 um bar at eight phases, a 0.48 um Metal1 pitch that
+       must fail, every placed instance of the routed block) stand under
        ``access:counter``, and the floor under ``durable:spec:pin_access``.
    * - 4
      - A failed ``meas`` at ss prints an empty delay while ngspice still exits
@@ -89,8 +90,8 @@ First review
      - Every dur_* instance and both clock gates are ``dont_touch`` in the
        block's floorplan hook.
      - ``block:instance_count`` (instances per master in the final database
-       against the block netlist) and ``block:skew_taps`` (CLKB and CLKC at
-       every tap on the routed netlist).
+       against the block netlist) and ``durable:spec:skew_lag`` (CLKB and
+       CLKC at every tap).
    * - 6
      - The loop chooses wn = 0.84 um while the CDL still says 0.74 um. netgen
        sees a 12.7% width difference against its 1% cutoff, so LVS and
@@ -114,7 +115,9 @@ First review
        the pulse bench finds its threshold in one run. The 2-core total is 49
        minutes.
      - Every stage prints its run count and wall time, and CI is rerun under
-       ``taskset -c 0,1`` (``char:budget``, ``proof:sweep``).
+       ``taskset -c 0,1``. The stages stand under ``char:decks``,
+       ``proof:dur_maj3_1`` and ``proof:dur_rmux2_1``, and the one-thread
+       setting under ``sizer:spiceinit``.
    * - 8
      - A drive-2 generator into 16 P pins and 50 fF at ss peaks at 0.81 V, and
        its 0.40 ns pulse writes no latch. Measured against an ideal 20 ps
@@ -160,71 +163,242 @@ First review
 Second review
 -------------
 
-These cases concern parts that are not built yet: dur_cfgbit_1, the block
-and its mode register, the benches and the two added cells. Every case holds
-against the plan as it was written. Each is accepted and taken into the plan
-(durablesizer architecture) as a rule for its part, and stands in the pending
-list until that part is built.
+These cases were taken from a reading of the plan and the request. None of
+them was simulated. They concern parts that are not built yet: dur_cfgbit_1,
+the block and its mode register, the benches and the two added cells. Every
+case held against the plan as it was then written, and each fix is now a rule
+for its part. The third review changed the fixes of findings 14 and 17.
 
 .. list-table::
    :header-rows: 1
-   :widths: 3 28 8 29 20 12
+   :widths: 3 30 8 32 27
 
    * - \#
      - Failing case
      - Severity
      - Fix
      - Covered by
-     - Status
-   * - 1
+   * - 13
      - A bit holds 1 in the full hardened mode and a strike flips copy A. The
        voter masks it, but nothing repairs the copy. When NRM rises, Q follows
        copy A and falls to 0, so the routing changes with no write. The modes
-       bench has no upset and cannot see this (section Modes of dur_cfgbit_1).
+       bench had no upset and could not see this (durablesizer architecture,
+       section Modes of dur_cfgbit_1).
      - serious
      - Entering the non-redundant mode starts with a full three-pulse write
-       with NRM low. NRM then rises with every pulse low, and EN_BC falls
-       last. The modes bench gets a case that starts with copy A upset.
-     - ``durable:spec:cfgbit_modes`` and ``bench:cfgbit_modes_upset``
-     - accepted, not built yet
-   * - 2
+       while NRM is low. NRM then rises with every pulse low, and EN_BC falls
+       last. One pass of the modes bench starts with copy A upset before the
+       entry.
+     - ``durable:spec:cfgbit_modes``
+   * - 14
      - CLKB and CLKC share SKEW[1:0], and in the first block each C-element
        joins GCLK with one kit delay cell. The clocks arrive at 0, d and d
-       instead of 0, d and 2d, so a transient on D shorter than d can write
-       copies B and C wrong and the vote follows them (section Block).
+       instead of 0, d and 2d, so a transient on D shorter than d during a
+       write is sampled by copies B and C alike and wins the vote
+       (durablesizer architecture, section Block).
      - serious
-     - CLKC's delay filter is fed from CLKB's filter output, ahead of the
-       clock gate, so CLKC lags GCLK by twice the skew. This holds in the
-       first block too. The skew bench also checks CLKC against CLKB.
-     - ``block:skew_taps``
-     - accepted, not built yet
-   * - 3
+     - CLKC has two stages of its own in series on GCLK, and CLKB has one. The
+       clocks arrive at 0, d and 2d and share only GCLK. The first block is
+       built the same way with kit delay cells. This replaces the earlier fix
+       that fed CLKC's stage from CLKB's (finding 18). The skew bench checks
+       CLKC against CLKB as well as CLKB against GCLK.
+     - ``durable:spec:skew_lag``, and the same bench at every tap on the
+       routed netlist under ``durable:routed``.
+   * - 15
      - The request names dur_pdly_1 and dur_majnr_1, but the plan's cell
-       table holds only nine cells and omits both (section Cells).
+       table held nine cells and omitted both, so sign-off could pass with two
+       deliverables missing (durablesizer architecture, section Cells).
      - serious
-     - Both become cells 10 and 11 of the second order, each with every view,
-       and are added to the pending list and the budgets. dur_pdly_1 is used
-       in the skew generator. dur_majnr_1 is used as the mode register's voter
-       with its non-redundant input tied low, or as the block's voter.
-     - ``durable:cells:dur_pdly_1`` and ``durable:cells:dur_majnr_1``
-     - accepted, not built yet
-   * - 4
-     - The mode register has one SET filter and one pulse generator behind it.
-       A single strike on that generator pulses all three copies of every mode
-       bit at once, so the vote cannot mask it (section Block).
+     - Both are second-order cells with every view, and the budgets count
+       eleven cells. dur_pdly_1 sets the delay of each skew stage, and
+       dur_majnr_1 votes the block's four discrete bits.
+     - ``library:dur_pdly_1`` and ``library:dur_majnr_1``, the tap steps
+       under ``durable:spec:pdly_step``, and the block's instance count under
+       ``block:instance_count``.
+   * - 16
+     - The mode register has one SET filter and one pulse generator behind
+       its 12 latches. A single strike there pulses all three copies of every
+       mode bit at once and writes the idle data, which the vote cannot mask
+       (durablesizer architecture, section Block).
      - serious
-     - Each of the three copies has its own dur_dfilt_1 and dur_pgen_2, all
-       driven from MODE_WE.
-     - ``block:mode_register``
-     - accepted, not built yet
-   * - 5
+     - Each of the three copies has its own SET filter and pulse generator,
+       all driven from MODE_WE. In the first block a filter is a kit delay
+       cell joined with its input in a dur_celem_1, and dur_dfilt_1 takes its
+       place once that cell exists.
+     - ``durable:spec:mode_strike``
+   * - 17
      - The pulse rows load dur_pgen_2 with 16 dur_plat_1 and lumped wire, but
-       in the block it drives 16 dur_cfgbit_1 over routed wire. The pulse is
-       never checked against the bits it has to write (section Specification
-       rows).
+       in the block it writes the latches inside dur_cfgbit_1 over routed
+       wire. A pulse that writes dur_plat_1 with 5 ps to spare can miss the
+       latch in dur_cfgbit_1 (durablesizer architecture, section
+       Specification rows).
      - moderate
-     - A bench with dur_pgen_2, the routed P net's parasitics and 16 extracted
-       dur_cfgbit_1, writing both data values, held to the pulse_margin limits
-       at both corners and with mismatch.
-     - ``bench:pulse_cfgbit_load``
-     - accepted, not built yet
+     - The pulse rows load each generator as in the block, built from
+       extracted cells with the P net's wire. A configuration generator drives
+       12 dur_cfgbit_1 PA pins and 4 dur_plat_1 (16 dur_cfgbit_1 in the first
+       block), and a mode register generator drives 4 dur_plat_1. The margin
+       is the least over every latch type and both data values (finding 20).
+     - ``durable:spec:pulse_margin``, ``durable:spec:pulse_margin_3sigma``
+       and ``durable:spec:pulse_peak``
+
+Third review
+------------
+
+These cases were worked through the changed block and rows after the second
+review's fixes had gone into the plan. Findings 18, 20 and 21 come from
+reasoning. Finding 19 rests on two timing runs of a widening-pulse train over
+kit latches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 8 32 27
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - With CLKC taken from CLKB's stage, a strike on that stage's C-element
+       output while GCLK is low holds it high for longer than a tap delay.
+       Copy B's generator fires, CLKC's stage follows d later, and copies B
+       and C of every bit are written with whatever CFG_D holds.
+     - serious
+     - CLKC has two stages of its own on GCLK, so the clocks arrive at 0, d
+       and 2d and share only GCLK.
+     - ``durable:spec:clock_strike``, with 1 pC strikes on the output of
+       every skew stage, clock gate and pulse generator.
+   * - 19
+     - A widening-pulse train of 82 ns took 49 s over 16 kit latches and
+       244 s over 64. Sixteen dur_cfgbit_1 come to about 1,000 devices, and
+       the 32 runs of the pulse rows cost about 17 CPU minutes against 3.4 in
+       the budget.
+     - serious
+     - The pulse bench has its own budget line of 12 CPU minutes. Its train
+       starts just below the width measured by the cfgbit_timing bench and
+       alternates D. The stage is measured at the first CI that
+       characterises.
+     - The stage's printed run count and wall time, and the CI rerun under
+       ``taskset -c 0,1``. The bench stands under
+       ``durable:spec:pulse_margin`` and its starting width under
+       ``bench:cfgbit_timing``.
+   * - 20
+     - The block's pulse generators also write stand-alone dur_plat_1 (the
+       discrete bits and the mode register). These come from a separate
+       sizing run and may need a wider pulse than the latch inside
+       dur_cfgbit_1.
+     - moderate
+     - The pulse rows load each generator as in the block and take the least
+       margin over every latch type, both data values and the mode register's
+       load.
+     - ``durable:spec:pulse_margin``, ``durable:spec:pulse_margin_3sigma``
+       and ``durable:spec:pulse_peak``
+   * - 21
+     - Nothing keeps the three copies of a discrete bit apart. The placer
+       pulls them together, and copies facing each other across a shared rail
+       can be about 1.4 um apart, closer than inside dur_cfgbit_1.
+     - moderate
+     - The floorplan hook places the copies in three regions, so storage
+       nodes of different copies are at least 10 um apart.
+     - ``block:copy_spacing``, the least distance between storage nodes of
+       different copies on the routed database.
+
+Two points were left to the design rather than raised as findings. Tap 0 of
+the skew generator is not zero skew, because the selector, the C-element and
+the clock gate add delay, and the plan now says so. The wait between a write
+and the fall of NRM is not stated yet.
+
+Fourth review
+-------------
+
+These cases follow the flow from the sizing loop to the ``rebuilt`` check,
+from a reading of the plan, the signoff manual and the code that had landed.
+Findings 24, 25, 26 and 29 were shown by runs of Magic, run_drc.py, netgen and
+ngspice. Findings 22, 23, 27 and 28 come from reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 8 32 27
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - ``make`` wrote the views into the committed lef/, lib/ and verilog/.
+       After a size run whose views were not committed, CI overwrote them and
+       ``rebuilt`` compared each file with itself.
+     - serious
+     - The writers write only under build/, and ``signoff`` judges the build
+       copies. ``make views`` copies them to the committed folders, and
+       ``[[rebuilt]]`` pairs each committed family with its build copy.
+     - ``durable:rebuilt``, which pairs every cells/NAME/NAME.magic.tcl with
+       its copy in build/cells. The LEF, Liberty and Verilog pairs, and a
+       case that changes one line of a committed LEF and expects ``rebuilt``
+       to fail, stand under ``views:committed``.
+   * - 23
+     - The proof could not fail. Widths change delay and energy but not area
+       or access, so most of a 12-point grid lies on the front. A search that
+       visits every point, or an archive that keeps every point, passes.
+     - serious
+     - The proof computes the sweep's front with its own dominance test. Its
+       grid holds a finger count that makes some points dominated, and the
+       search's budget is smaller than the grid. The search's choice is also
+       compared with the choice rule applied to the sweep's front.
+     - ``proof:broken_variants`` (a search that returns its first point and
+       an archive that keeps dominated points must both fail),
+       ``proof:dur_maj3_1``, ``proof:dur_rmux2_1`` and ``sizer:pareto``.
+   * - 24
+     - With default options run_drc.py fails the kit's own sg13g2_mux2_1 on
+       the whole-chip density rules, so every point would be rejected. It
+       exits 1 both for violations and for a run that wrote nothing.
+     - serious
+     - The loop runs ``run_drc.py --no_density --mp=1`` and reads the
+       verdict from the merged ``.lyrdb``. A missing or unreadable database
+       stops the run.
+     - ``sizer:drc_verdict``, with canned databases holding one item, none,
+       or missing.
+   * - 25
+     - Magic run in a used folder loads the old cell and paints over it. In a
+       planted fault's build the cut layout is drawn over the clean one, LVS
+       fails, and the fault counts as not caught.
+     - serious
+     - The old views of the cell are deleted before Magic runs, and the
+       generated script starts from an empty cell.
+     - layout/draw.tcl deletes the cell's ``.mag``, ``.ext``, ``.gds`` and
+       ``.lef`` before Magic runs, and the stale-cell cases of
+       ``tests/layout.test`` (``layout-stale-*``) check it.
+   * - 26
+     - netgen printed "Circuits match uniquely" with a 12.7% property error
+       and exited 0. It also exits 0 on a real mismatch.
+     - moderate
+     - A point passes LVS only on a unique match with no property error and
+       no pin mismatch. The exit status is never the verdict.
+     - ``sizer:lvs_verdict``, with canned reports that are clean, carry a
+       property error or show a mismatch.
+   * - 27
+     - The via-blocked fault only raises counts, so the pin_access row (at
+       least 2) cannot catch it.
+     - moderate
+     - The counter's tcltest uses a fixture pin whose blocked crossing leaves
+       exactly one free track. It counts 1 on clean code and 2 with the
+       fault.
+     - ``fault:via_blocked`` and ``access:counter``
+   * - 28
+     - ``.gitignore`` holds ``*.log``, so ``cells/NAME/loop.log``, a
+       requested output, is left out of every commit.
+     - moderate
+     - ``!cells/*/loop.log`` is added to ``.gitignore``.
+     - ``tests/cells.test`` checks that every cell with a committed
+       ``chosen.tcl`` also has its ``loop.log``. Its cases fail until the
+       sizing loop exists (``sizer:loop``) and stand as listed misses under
+       ``tests:cells:*``.
+   * - 29
+     - ngspice reads ``.spiceinit`` only from its working folder and HOME.
+       Runs in build subfolders under an empty HOME lose the OSDI models and
+       the one-thread setting.
+     - moderate
+     - The runner copies the project's ``.spiceinit`` into every run folder.
+     - ``sizer:spiceinit``, a deck run in a build subfolder with an empty
+       HOME.

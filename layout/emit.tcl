@@ -7,6 +7,13 @@ proc layout::read_point {file} {
         error "layout: no sizing point $file"
     }
     set child [interp create -safe]
+
+    # The loops are hidden because a compiled loop with an empty body runs
+    # no commands, so the command limit alone would not stop it.
+    foreach command {while for after vwait update} {
+        $child hide $command
+    }
+    interp limit $child command -value [expr {[$child eval {info cmdcount}] + 100000}]
     set handle [open $file]
     set text [read $handle]
     close $handle

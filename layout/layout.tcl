@@ -3,25 +3,23 @@ namespace eval layout {
 
     # KIT MINIMUMS (nm)
     variable rule
-    array set rule {
-        diff_width      150
-        gate_length     130
-        poly_width      130
-        poly_space      180
-        poly_end        180
-        diff_end        230
-        cont_size       160
-        cont_space      180
-        cont_diff       70
-        cont_poly       70
-        cont_gate       110
-        m1_cont         50
-        m1_width        160
-        m1_space        180
-        m2_width        200
-        via1_size       190
-        diff_space      210
-    }
+    set rule(diff_width)  150   ;# Act.a
+    set rule(gate_length) 130   ;# Gat.a
+    set rule(poly_width)  130   ;# Gat.a
+    set rule(poly_space)  180   ;# Gat.b
+    set rule(poly_end)    180   ;# Gat.c
+    set rule(diff_end)    230   ;# Act.c
+    set rule(cont_size)   160   ;# Cnt.a
+    set rule(cont_space)  180   ;# Cnt.b
+    set rule(cont_diff)   70    ;# Cnt.c
+    set rule(cont_poly)   70    ;# Cnt.d
+    set rule(cont_gate)   110   ;# Cnt.f
+    set rule(m1_cont)     50    ;# M1.c1
+    set rule(m1_width)    160   ;# M1.a
+    set rule(m1_space)    180   ;# M1.b
+    set rule(m2_width)    200   ;# M2.a
+    set rule(via1_size)   190   ;# V1.a
+    set rule(diff_space)  210   ;# Act.b
 
     variable commands {}
     variable cell ""
@@ -52,6 +50,43 @@ proc layout::require {what value limit} {
 proc layout::emit {line} {
     variable commands
     lappend commands $line
+}
+
+# GATE SPANS
+# pSD.i and pSD.j hold device rows clear of the template's flat pSD bands.
+proc layout::gate_span {type} {
+    switch -- $type {
+        n {
+            set names {nmos_gate_span psd_nmos_gate_space}
+        }
+        p {
+            set names {pmos_gate_span psd_pmos_gate_enclosure}
+        }
+        default {
+            error "layout: device type must be n or p, got '$type'"
+        }
+    }
+    foreach name $names {
+        if {![info exists ::template::$name]} {
+            error "layout: the template has no $name, regenerate template/sg13g2.tcl with template/derive.tcl"
+        }
+    }
+    lassign $names span rule
+    lassign [set ::template::$span] low high
+    return [list [nm $low] [nm $high] [nm [set ::template::$rule]]]
+}
+
+proc layout::within_span {what type y0 y1} {
+    lassign [gate_span $type] low high distance
+    if {$y0 >= $low && $y1 <= $high} {
+        return
+    }
+    if {$type eq "n"} {
+        set reason "pSD.j needs [um $distance] um between pSD and an nMOS gate"
+    } else {
+        set reason "pSD.i needs [um $distance] um of pSD around a pMOS gate"
+    }
+    error "layout: $what spans y [um $y0] to [um $y1] um, outside [um $low] to [um $high] um, because $reason"
 }
 
 # SHAPES
@@ -92,11 +127,19 @@ proc layout::begin {name sites} {
     variable ports {}
     variable rows
     array unset rows
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+        error "layout: cell name '$name' is not a plain identifier"
+    }
     if {![string is integer -strict $sites] || $sites < 1} {
         error "layout: cell width must be a whole number of sites, got '$sites'"
     }
     set width [expr {$sites * [nm $::template::site_width]}]
     emit "drc off"
+
+    # Magic's load reads NAME.mag if the run folder holds one, and the script
+    # would then paint over the old cell. Removing the files first makes every
+    # run start from an empty cell.
+    emit "file delete -force $name.mag $name.ext"
     emit "load $name -silent"
     emit "snap internal"
 }
@@ -181,6 +224,7 @@ proc layout::diffusion {name type first last y0 y1} {
     set y0 [nm $y0]
     set y1 [nm $y1]
     require "device width" [expr {$y1 - $y0}] $rule(diff_width)
+    within_span "row $name" $type $y0 $y1
     foreach end [list $first $last] {
         lassign [column $end] kind
         if {$kind ne "d"} {
@@ -312,16 +356,16 @@ proc layout::to_rail {name index y0 y1} {
 
 # Vertical Metal1 bar over column INDEX, y0 to y1 in um, width in um.
 proc layout::bar {index y0 y1 {bar_width 0.16}} {
-    set x [cx $index]
-    set half [expr {[nm $bar_width] / 2}]
-    m1 [expr {$x - $half}] [nm $y0] [expr {$x + $half}] [nm $y1]
+    set size [nm $bar_width]
+    set x0 [expr {[cx $index] - $size / 2}]
+    m1 $x0 [nm $y0] [expr {$x0 + $size}] [nm $y1]
 }
 
 # Horizontal Metal1 strap centred on y (um), from x0 to x1 (nm), height in um.
 proc layout::strap {y x0 x1 {strap_height 0.16}} {
-    set y [nm $y]
-    set half [expr {[nm $strap_height] / 2}]
-    m1 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+    set size [nm $strap_height]
+    set y0 [expr {[nm $y] - $size / 2}]
+    m1 $x0 $y0 $x1 [expr {$y0 + $size}]
 }
 
 # PORTS
@@ -392,6 +436,7 @@ proc layout::row {name type first last y0 y1} {
     set y0 [nm $y0]
     set y1 [nm $y1]
     require "device width" [expr {$y1 - $y0}] $rule(diff_width)
+    within_span "row $name" $type $y0 $y1
     set rows($name) [list $type $first $last $y0 $y1]
 }
 
@@ -403,6 +448,7 @@ proc layout::diff {type x0 y0 x1 y1} {
     set x1 [nm $x1]
     set y1 [nm $y1]
     require "diffusion width" [expr {min($x1 - $x0, $y1 - $y0)}] $rule(diff_width)
+    within_span "$type diffusion" $type $y0 $y1
     paint [expr {$type eq "n" ? "ndiff" : "pdiff"}] $x0 $y0 $x1 $y1
 }
 

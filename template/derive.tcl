@@ -6,6 +6,7 @@ namespace eval derive {
     variable site CoreSite
     variable epsilon 1e-6
     variable tap_policy "every cell carries a p+ tie under VSS and an n+ tie under VDD across its full width; no tap cells"
+    variable gate_rules {pSD.i psd_pmos_gate_enclosure pSD.j psd_nmos_gate_space}
 }
 
 # ERRORS AND NUMBERS
@@ -432,6 +433,99 @@ proc derive::read_gds {python gds} {
     return $facts
 }
 
+# DRC DECK
+
+# A rule's value is taken from the check itself and from its message, and the
+# two must agree, because the deck states each value twice and nothing keeps
+# them in step.
+proc derive::read_deck_rule {deck text rule} {
+    set pattern [string map {. \\.} $rule]
+    set found [regexp -all -indices -inline "output\\(\"$pattern\",\\s*\"(\[^\"\]*)\"" $text]
+    if {![llength $found]} {
+        fail $deck "no check named $rule"
+    }
+    if {[llength $found] > 2} {
+        fail $deck "rule $rule is checked more than once"
+    }
+    lassign $found whole message
+    set message [string range $text {*}$message]
+    if {![regexp {=\s*(\S+)\s*$} $message - stated]} {
+        fail $deck "rule $rule: message '$message' gives no value"
+    }
+    if {![string is double -strict $stated]} {
+        fail $deck "rule $rule: value '$stated' in its message is not a number"
+    }
+
+    set start [string last "-> do" $text [lindex $whole 0]]
+    if {$start < 0} {
+        fail $deck "rule $rule has no '-> do' block before its output"
+    }
+    set body [string range $text $start [lindex $whole 0]]
+    set checked [regexp -all -inline {[-+]?[0-9]*\.?[0-9]+(?=\.um\M)} $body]
+    if {[llength $checked] != 1} {
+        fail $deck "rule $rule: expected one distance in um in its check, found [llength $checked]"
+    }
+    if {![same [lindex $checked 0] $stated]} {
+        fail $deck "rule $rule checks [lindex $checked 0] um but its message states $stated"
+    }
+    return [expr {double($stated)}]
+}
+
+proc derive::read_deck {deck} {
+    variable gate_rules
+    if {![file isfile $deck]} {
+        fail $deck "file not found"
+    }
+    if {[catch {open $deck r} chan]} {
+        fail $deck "cannot open: $chan"
+    }
+    fconfigure $chan -encoding utf-8
+    set text [read $chan]
+    close $chan
+
+    set rules {}
+    foreach {rule key} $gate_rules {
+        dict set rules $key [read_deck_rule $deck $text $rule]
+    }
+    return $rules
+}
+
+# Gate spans in y. pSD.i keeps pMOS gates inside the band over the NWell, and
+# pSD.j keeps nMOS gates clear of that band and of the band below it.
+proc derive::gate_spans {file bands nwell_bottom enclosure space} {
+    variable epsilon
+    set upper {}
+    set lower {}
+    foreach band [lsort -real -index 0 $bands] {
+        lassign $band y0 y1
+        if {$y0 >= $nwell_bottom - $epsilon} {
+            if {$upper ne {}} {
+                fail $file "more than one pSD band inside the NWell: [fmt_list $upper] and [fmt_list $band]"
+            }
+            set upper $band
+        } else {
+            set lower $band
+        }
+    }
+    if {$upper eq {}} {
+        fail $file "no pSD band inside the NWell (from y [fmt $nwell_bottom]), so the pMOS gate span is unknown"
+    }
+    if {$lower eq {}} {
+        fail $file "no pSD band below the NWell, so the nMOS gate span is unknown"
+    }
+
+    set spans {}
+    dict set spans nmos_gate_span [list [expr {[lindex $lower 1] + $space}] [expr {[lindex $upper 0] - $space}]]
+    dict set spans pmos_gate_span [list [expr {[lindex $upper 0] + $enclosure}] [expr {[lindex $upper 1] - $enclosure}]]
+    dict for {name span} $spans {
+        lassign $span y0 y1
+        if {$y1 <= $y0 + $epsilon} {
+            fail $file "pSD bands [join [lmap band $bands {fmt_list $band}] {, }] leave no $name (y [fmt $y0] to [fmt $y1])"
+        }
+    }
+    return $spans
+}
+
 # TEMPLATE
 
 proc derive::tie_contacts {gds kind boxes} {
@@ -564,6 +658,7 @@ proc derive::render {values sources} {
         "VIA1" {via1}
         "WELLS AND IMPLANTS" {nwell_x_extend nwell_bottom nwell_top psd_x_extend psd_bands}
         "TIES" {ptap_y0 ptap_y1 ntap_y0 ntap_y1 tap_contact_size tap_contact_x0 tap_contact_pitch tap_policy}
+        "GATE SPANS" {psd_pmos_gate_enclosure psd_nmos_gate_space nmos_gate_span pmos_gate_span}
     }
     set first 1
     foreach {label names} $groups {
@@ -584,6 +679,9 @@ proc derive::render {values sources} {
                 psd_bands {
                     set bands [lmap band $value {fmt_list $band}]
                     append text "    variable $name [list $bands]\n"
+                }
+                nmos_gate_span - pmos_gate_span {
+                    append text "    variable $name [list [fmt_list $value]]\n"
                 }
                 via1 {
                     append text "    variable $name \{\n"
@@ -629,7 +727,7 @@ proc derive::write {path text} {
 # MAIN
 
 proc derive::usage_error {message} {
-    set usage "usage: tclsh template/derive.tcl ?-stdcell-lef F? ?-tech-lef F? ?-gds F? ?-python EXE? -out FILE"
+    set usage "usage: tclsh template/derive.tcl ?-stdcell-lef F? ?-tech-lef F? ?-gds F? ?-drc-deck F? ?-python EXE? -out FILE"
     return -code error -errorcode {DERIVE FAIL} "$message\n$usage"
 }
 
@@ -637,13 +735,15 @@ proc derive::options {argv} {
     global env
     set kit {}
     if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne {}} {
-        set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell]
+        set kit [file join $env(PDK_ROOT) ihp-sg13g2]
     }
-    set options [dict create -stdcell-lef {} -tech-lef {} -gds {} -python {} -out {}]
+    set options [dict create -stdcell-lef {} -tech-lef {} -gds {} -drc-deck {} -python {} -out {}]
     if {$kit ne {}} {
-        dict set options -stdcell-lef [file join $kit lef sg13g2_stdcell.lef]
-        dict set options -tech-lef [file join $kit lef sg13g2_tech.lef]
-        dict set options -gds [file join $kit gds sg13g2_stdcell.gds]
+        set cells [file join $kit libs.ref sg13g2_stdcell]
+        dict set options -stdcell-lef [file join $cells lef sg13g2_stdcell.lef]
+        dict set options -tech-lef [file join $cells lef sg13g2_tech.lef]
+        dict set options -gds [file join $cells gds sg13g2_stdcell.gds]
+        dict set options -drc-deck [file join $kit libs.tech klayout tech drc rule_decks sg13g2_maximal.drc]
     }
     dict set options -python [expr {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne {}
                                     ? $env(PYTHON_EXE) : "python3"}]
@@ -688,7 +788,17 @@ proc derive::run {options} {
     set facts [read_gds [dict get $options -python] $gds]
     set values [template $site $rails $m1 $m2 $vias $facts $gds]
 
-    write [dict get $options -out] [render $values [list $stdcell_path $tech_path $gds]]
+    # The deck is checked last, so a LEF or GDS fault is reported first.
+    set deck [dict get $options -drc-deck]
+    if {$deck eq {}} {
+        usage_error "no -drc-deck given and PDK_ROOT is not set"
+    }
+    set rules [read_deck $deck]
+    set values [dict merge $values $rules [gate_spans $gds [dict get $values psd_bands] \
+        [dict get $values nwell_bottom] [dict get $rules psd_pmos_gate_enclosure] \
+        [dict get $rules psd_nmos_gate_space]]]
+
+    write [dict get $options -out] [render $values [list $stdcell_path $tech_path $gds $deck]]
     return $values
 }
 

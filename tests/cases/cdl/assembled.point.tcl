@@ -1,0 +1,2 @@
+set point {wn 0.84 wp 1.3 nf 1 order ba}
+::tcl::unsupported::assemble {label top; jump top}
