@@ -6,7 +6,12 @@ namespace eval derive {
     variable site CoreSite
     variable epsilon 1e-6
     variable tap_policy "every cell carries a p+ tie under VSS and an n+ tie under VDD across its full width; no tap cells"
-    variable gate_rules {pSD.i psd_pmos_gate_enclosure pSD.j psd_nmos_gate_space}
+    variable gate_rules {
+        pSD.i psd_pmos_gate_enclosure
+        pSD.j psd_nmos_gate_space
+        NW.c nwell_pactiv_enclosure
+        NW.d nwell_nactiv_space
+    }
 }
 
 # ERRORS AND NUMBERS
@@ -491,9 +496,17 @@ proc derive::read_deck {deck} {
 }
 
 # Gate spans in y. pSD.i keeps pMOS gates inside the band over the NWell, and
-# pSD.j keeps nMOS gates clear of that band and of the band below it.
-proc derive::gate_spans {file bands nwell_bottom enclosure space} {
+# pSD.j keeps nMOS gates clear of that band and of the band below it. NW.c and
+# NW.d keep the diffusion of the same rows clear of the NWell edges, and the
+# tighter limit is taken at each end.
+proc derive::gate_spans {file bands nwell rules} {
     variable epsilon
+    lassign $nwell nwell_bottom nwell_top
+    set psd_enclosure [dict get $rules psd_pmos_gate_enclosure]
+    set psd_space [dict get $rules psd_nmos_gate_space]
+    set nwell_enclosure [dict get $rules nwell_pactiv_enclosure]
+    set nwell_space [dict get $rules nwell_nactiv_space]
+
     set upper {}
     set lower {}
     foreach band [lsort -real -index 0 $bands] {
@@ -513,14 +526,19 @@ proc derive::gate_spans {file bands nwell_bottom enclosure space} {
     if {$lower eq {}} {
         fail $file "no pSD band below the NWell, so the nMOS gate span is unknown"
     }
+    lassign $upper upper_bottom upper_top
 
     set spans {}
-    dict set spans nmos_gate_span [list [expr {[lindex $lower 1] + $space}] [expr {[lindex $upper 0] - $space}]]
-    dict set spans pmos_gate_span [list [expr {[lindex $upper 0] + $enclosure}] [expr {[lindex $upper 1] - $enclosure}]]
+    dict set spans nmos_gate_span [list \
+        [expr {[lindex $lower 1] + $psd_space}] \
+        [expr {min($upper_bottom - $psd_space, $nwell_bottom - $nwell_space)}]]
+    dict set spans pmos_gate_span [list \
+        [expr {max($upper_bottom + $psd_enclosure, $nwell_bottom + $nwell_enclosure)}] \
+        [expr {min($upper_top - $psd_enclosure, $nwell_top - $nwell_enclosure)}]]
     dict for {name span} $spans {
         lassign $span y0 y1
         if {$y1 <= $y0 + $epsilon} {
-            fail $file "pSD bands [join [lmap band $bands {fmt_list $band}] {, }] leave no $name (y [fmt $y0] to [fmt $y1])"
+            fail $file "pSD bands [join [lmap band $bands {fmt_list $band}] {, }] and the NWell from y [fmt $nwell_bottom] to [fmt $nwell_top] leave no $name (y [fmt $y0] to [fmt $y1])"
         }
     }
     return $spans
@@ -658,7 +676,8 @@ proc derive::render {values sources} {
         "VIA1" {via1}
         "WELLS AND IMPLANTS" {nwell_x_extend nwell_bottom nwell_top psd_x_extend psd_bands}
         "TIES" {ptap_y0 ptap_y1 ntap_y0 ntap_y1 tap_contact_size tap_contact_x0 tap_contact_pitch tap_policy}
-        "GATE SPANS" {psd_pmos_gate_enclosure psd_nmos_gate_space nmos_gate_span pmos_gate_span}
+        "GATE SPANS" {psd_pmos_gate_enclosure psd_nmos_gate_space nwell_pactiv_enclosure nwell_nactiv_space
+                      nmos_gate_span pmos_gate_span}
     }
     set first 1
     foreach {label names} $groups {
@@ -794,9 +813,8 @@ proc derive::run {options} {
         usage_error "no -drc-deck given and PDK_ROOT is not set"
     }
     set rules [read_deck $deck]
-    set values [dict merge $values $rules [gate_spans $gds [dict get $values psd_bands] \
-        [dict get $values nwell_bottom] [dict get $rules psd_pmos_gate_enclosure] \
-        [dict get $rules psd_nmos_gate_space]]]
+    set nwell [list [dict get $values nwell_bottom] [dict get $values nwell_top]]
+    set values [dict merge $values $rules [gate_spans $gds [dict get $values psd_bands] $nwell $rules]]
 
     write [dict get $options -out] [render $values [list $stdcell_path $tech_path $gds $deck]]
     return $values

@@ -54,6 +54,8 @@ namespace eval template {
     # GATE SPANS
     variable psd_pmos_gate_enclosure 0.3
     variable psd_nmos_gate_space 0.3
-    variable nmos_gate_span {0.48 1.46}
+    variable nwell_pactiv_enclosure 0.31
+    variable nwell_nactiv_space 0.31
+    variable nmos_gate_span {0.48 1.44}
     variable pmos_gate_span {2.06 3.3}
 }

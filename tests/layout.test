@@ -256,17 +256,18 @@ test layout-4.10 {a gate in a diffusion column is refused} -body {
     outcome {layout::gate 0 0.32 3.40}
 } -result {layout: column 0 is not a gate column}
 
-# pSD GATE SPANS
+# GATE SPANS
 # Rows at each limit of the two spans and 5 nm past it, through all three
-# procedures that draw or register diffusion.
+# procedures that draw or register diffusion. NW.d sets the top of the nMOS
+# span, so a row past it must be refused in the name of NW.d, not pSD.j.
 
-set n_reason "pSD.j needs 0.300 um between pSD and an nMOS gate"
-set p_reason "pSD.i needs 0.300 um of pSD around a pMOS gate"
+set psd_j "pSD.j needs 0.300 um between pSD and an nMOS gate"
+set psd_i "pSD.i needs 0.300 um of pSD around a pMOS gate"
 set span_cases [list \
-    1 n 0.48 0.74 0.475 0.735 "0.475 to 0.735 um, outside 0.480 to 1.460 um, because $n_reason" \
-    2 n 1.20 1.46 1.205 1.465 "1.205 to 1.465 um, outside 0.480 to 1.460 um, because $n_reason" \
-    3 p 2.06 3.00 2.055 2.995 "2.055 to 2.995 um, outside 2.060 to 3.300 um, because $p_reason" \
-    4 p 2.18 3.30 2.185 3.305 "2.185 to 3.305 um, outside 2.060 to 3.300 um, because $p_reason"]
+    1 n 0.48 0.74 0.475 0.735 "0.475 to 0.735 um, outside 0.480 to 1.440 um, because $psd_j" \
+    2 n 1.18 1.44 1.185 1.445 "1.185 to 1.445 um, outside 0.480 to 1.440 um, because NW.d *" \
+    3 p 2.06 3.00 2.055 2.995 "2.055 to 2.995 um, outside 2.060 to 3.300 um, because $psd_i" \
+    4 p 2.18 3.30 2.185 3.305 "2.185 to 3.305 um, outside 2.060 to 3.300 um, because $psd_i"]
 
 foreach {number type y0 y1 past0 past1 message} $span_cases {
     test layout-5.$number.1 "$type row at its span limit is accepted" -body {
@@ -281,8 +282,8 @@ foreach {number type y0 y1 past0 past1 message} $span_cases {
         list [outcome [list layout::diffusion r $type 0 2 $past0 $past1]] \
             [outcome [list layout::row r $type 0 2 $past0 $past1]] \
             [outcome [list layout::diff $type 0.12 $past0 1.05 $past1]]
-    } -result [list "layout: row r spans y $message" "layout: row r spans y $message" \
-                   "layout: $type diffusion spans y $message"]
+    } -match glob -result [list "layout: row r spans y $message" "layout: row r spans y $message" \
+                               "layout: $type diffusion spans y $message"]
 }
 
 test layout-5.5 {a template without the nMOS span is refused} -body {
@@ -298,25 +299,39 @@ test layout-5.6 {committed spans and rule values equal what derive.tcl computes 
     }
     set deck [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech drc rule_decks sg13g2_maximal.drc]
     set rules [derive::read_deck $deck]
-    set spans [derive::gate_spans $committed $::template::psd_bands $::template::nwell_bottom \
-                   [dict get $rules psd_pmos_gate_enclosure] [dict get $rules psd_nmos_gate_space]]
-    set computed [list [dict get $rules psd_pmos_gate_enclosure] [dict get $rules psd_nmos_gate_space] \
-                      [derive::fmt_list [dict get $spans nmos_gate_span]] \
-                      [derive::fmt_list [dict get $spans pmos_gate_span]]]
-    set held [list $::template::psd_pmos_gate_enclosure $::template::psd_nmos_gate_space \
-                  $::template::nmos_gate_span $::template::pmos_gate_span]
+    set nwell [list $::template::nwell_bottom $::template::nwell_top]
+    set spans [derive::gate_spans $committed $::template::psd_bands $nwell $rules]
+    set computed [dict values $rules]
+    lappend computed [derive::fmt_list [dict get $spans nmos_gate_span]] \
+        [derive::fmt_list [dict get $spans pmos_gate_span]]
+    set held {}
+    foreach name [concat [dict keys $rules] nmos_gate_span pmos_gate_span] {
+        lappend held [set ::template::$name]
+    }
     list [expr {$computed == $held}] $held
-} -result {1 {0.3 0.3 {0.48 1.46} {2.06 3.3}}}
+} -result {1 {0.3 0.3 0.31 0.31 {0.48 1.44} {2.06 3.3}}}
 
 # DERIVED SPANS
 
+proc rules {psd_i psd_j nw_c nw_d} {
+    dict create psd_pmos_gate_enclosure $psd_i psd_nmos_gate_space $psd_j \
+        nwell_pactiv_enclosure $nw_c nwell_nactiv_space $nw_d
+}
+
+proc spans {bands nwell rules} {
+    set spans [derive::gate_spans bands.gds $bands $nwell $rules]
+    dict map {name span} $spans {derive::fmt_list $span}
+}
+
+set kit_bands {{1.76 3.6} {-0.18 0.18}}
+set kit_nwell {1.75 4.17}
+
 test layout-6.1 {rule values come from the deck} -body {
     derive::read_deck [case decks gate_rules.drc]
-} -result {psd_pmos_gate_enclosure 0.35 psd_nmos_gate_space 0.25}
+} -result {psd_pmos_gate_enclosure 0.35 psd_nmos_gate_space 0.25 nwell_pactiv_enclosure 0.33 nwell_nactiv_space 0.29}
 
-test layout-6.2 {spans follow the bands and the rule values} -body {
-    set spans [derive::gate_spans bands.gds {{1.76 3.6} {-0.18 0.18}} 1.75 0.35 0.25]
-    dict map {name span} $spans {derive::fmt_list $span}
+test layout-6.2 {spans follow the bands and the pSD rules where the NWell rules are slack} -body {
+    spans $kit_bands $kit_nwell [rules 0.35 0.25 0.2 0.2]
 } -result {nmos_gate_span {0.43 1.51} pmos_gate_span {2.11 3.25}}
 
 test layout-6.3 {a deck without pSD.j fails} -body {
@@ -340,19 +355,19 @@ test layout-6.7 {a missing deck fails} -body {
 } -result "[case decks absent.drc]: file not found"
 
 test layout-6.8 {bands too close for an nMOS gate fail} -body {
-    outcome {derive::gate_spans bands.gds {{-0.18 1.00} {1.50 3.6}} 1.45 0.3 0.3}
-} -result {bands.gds: pSD bands -0.18 1, 1.5 3.6 leave no nmos_gate_span (y 1.3 to 1.2)}
+    outcome {derive::gate_spans bands.gds {{-0.18 1.00} {1.50 3.6}} {1.45 4.17} [rules 0.3 0.3 0.31 0.31]}
+} -result {bands.gds: pSD bands -0.18 1, 1.5 3.6 and the NWell from y 1.45 to 4.17 leave no nmos_gate_span (y 1.3 to 1.14)}
 
 test layout-6.9 {no band inside the NWell fails} -body {
-    outcome {derive::gate_spans bands.gds {{-0.18 0.18}} 1.75 0.3 0.3}
+    outcome {derive::gate_spans bands.gds {{-0.18 0.18}} $kit_nwell [rules 0.3 0.3 0.31 0.31]}
 } -result {bands.gds: no pSD band inside the NWell (from y 1.75), so the pMOS gate span is unknown}
 
 test layout-6.10 {no band below the NWell fails} -body {
-    outcome {derive::gate_spans bands.gds {{1.76 3.6}} 1.75 0.3 0.3}
+    outcome {derive::gate_spans bands.gds {{1.76 3.6}} $kit_nwell [rules 0.3 0.3 0.31 0.31]}
 } -result {bands.gds: no pSD band below the NWell, so the nMOS gate span is unknown}
 
 test layout-6.11 {two bands inside the NWell fail} -body {
-    outcome {derive::gate_spans bands.gds {{-0.18 0.18} {1.76 2.5} {2.9 3.6}} 1.75 0.3 0.3}
+    outcome {derive::gate_spans bands.gds {{-0.18 0.18} {1.76 2.5} {2.9 3.6}} $kit_nwell [rules 0.3 0.3 0.31 0.31]}
 } -result {bands.gds: more than one pSD band inside the NWell: 1.76 2.5 and 2.9 3.6}
 
 test layout-6.12 {a rule message without a value fails} -body {
@@ -366,6 +381,26 @@ test layout-6.13 {a check with two distances fails} -body {
 test layout-6.14 {a rule outside a check block fails} -body {
     outcome {derive::read_deck [case decks no_block.drc]}
 } -result "[case decks no_block.drc]: rule pSD.i has no '-> do' block before its output"
+
+test layout-6.15 {NW.d sets the nMOS top where it is the tighter limit} -body {
+    spans $kit_bands $kit_nwell [rules 0.3 0.25 0.31 0.29]
+} -result {nmos_gate_span {0.43 1.46} pmos_gate_span {2.06 3.3}}
+
+test layout-6.16 {pSD.j sets the nMOS top where it is the tighter limit} -body {
+    spans $kit_bands $kit_nwell [rules 0.3 0.35 0.31 0.31]
+} -result {nmos_gate_span {0.53 1.41} pmos_gate_span {2.06 3.3}}
+
+test layout-6.17 {NW.c sets the pMOS bottom where it is the tighter limit} -body {
+    spans $kit_bands $kit_nwell [rules 0.3 0.3 0.33 0.31]
+} -result {nmos_gate_span {0.48 1.44} pmos_gate_span {2.08 3.3}}
+
+test layout-6.18 {NW.c against the NWell top sets the pMOS top where it is the tighter limit} -body {
+    spans $kit_bands {1.75 3.55} [rules 0.3 0.3 0.31 0.31]
+} -result {nmos_gate_span {0.48 1.44} pmos_gate_span {2.06 3.24}}
+
+test layout-6.19 {a deck without NW.d fails} -body {
+    outcome {derive::read_deck [case decks no_nw_d.drc]}
+} -result "[case decks no_nw_d.drc]: no check named NW.d"
 
 # CONTACTS AND METAL
 

@@ -17,10 +17,12 @@ set strap_n 0.85
 set strap_p 2.50
 
 # HELPERS
-# A source contact below the row, so that the n2 strap can cross the VSS
-# column under the Metal1 lane. The tab stops 0.18 um short of the pSD band
-# (pSD.d), and its Metal1 ends flush with the cut, with the endcaps on the
-# sides (M1.c1).
+# Source contact on a tab below the n row, so that the n2 strap can cross the
+# VSS column and still leave the lower lane free for pins. The tab carries no
+# gate, so it is painted directly, since layout::diff would hold it to the gate
+# span. It stops 0.18 um short of the pSD band (pSD.d) and needs a 0.44 um
+# column to keep 0.07 um from the gates (Gat.d). Its Metal1 ends flush with
+# the cut, with the endcaps on the sides (M1.c1).
 proc source_tab {column} {
     set x [layout::cx $column]
     layout::paint ndiff [expr {$x - 150}] 360 [expr {$x + 150}] 520
@@ -46,7 +48,8 @@ layout::frame
 # nf 1: X, Y gate, then the stage. nf 2: VSS, Y gate, X, Y gate, then the
 # stage. The second finger adds 0.49 um, one Metal2 pitch plus 0.01 um that
 # the C lane can absorb, so every pin keeps its tracks relative to the stage.
-# Stage: VSS, A, n1, B, Y, C, n2, B, VSS, A, n2.
+# Stage: VSS, A, n1, B, Y, C, n2, B, VSS, A, n2. It starts 0.465 um in, which
+# puts the C lane on two Metal2 tracks.
 if {$nf == 1} {
     set output {{d 0.40} {g 0.13}}
 } else {
@@ -67,13 +70,15 @@ layout::diffusion n n 0 $col(n2_end) $n_bottom $n_top
 layout::diffusion p p 0 $col(n2_end) $p_bottom $p_top
 
 # GATES
+# The parallel pair's pads sit right of their gates to widen the C lane, and
+# the Y pad keeps 0.18 um of Metal1 from the X bar.
 for {set column 1} {$column < $col(n2_end)} {incr column 2} {
     layout::gate $column [expr {$n_bottom - 0.18}] [expr {$p_top + 0.18}]
 }
 lassign [layout::gate_pad $col(inv) $lane_pad 0.09] inv_x
 lassign [layout::gate_pad $col(a) $lane_pad] a_x
 lassign [layout::gate_pad $col(b) $lane_pad] b_x
-lassign [layout::gate_pad $col(c) $lane_pad] c_x
+layout::gate_pad $col(c) $lane_pad
 lassign [layout::gate_pad $col(b2) $lane_pad 0.175] b2_x
 lassign [layout::gate_pad $col(a2) $lane_pad 0.085] a2_x
 if {$nf == 2} {
