@@ -1,10 +1,11 @@
-CELLS := dur_maj3_1 dur_celem_1 dur_plat_1
+CELLS := dur_maj3_1 dur_celem_1 dur_plat_1 dur_pgen_2
 
 TCLSH ?= tclsh
 SIGNOFF ?= signoff
 CONFIG := signoff/durable.toml
 
 LAYOUT_SOURCES := layout/layout.tcl layout/emit.tcl layout/draw.tcl layout/psd_bands.py template/sg13g2.tcl
+LEF_SOURCES := views/lef.tcl views/gds_shapes.py
 
 .PHONY: all cells test tests signoff views template clean
 
@@ -16,7 +17,7 @@ build/cells/$(1)/$(1).magic.tcl: cells/$(1)/layout.tcl cells/$(1)/chosen.tcl $(L
 	@mkdir -p $$(@D)
 	$(TCLSH) layout/emit.tcl cells/$(1) template/sg13g2.tcl cells/$(1)/chosen.tcl $$@
 
-build/gds/$(1).gds build/lef/$(1).lef &: build/cells/$(1)/$(1).magic.tcl
+build/gds/$(1).gds build/lef/$(1).lef &: build/cells/$(1)/$(1).magic.tcl $(LEF_SOURCES)
 	$(TCLSH) layout/draw.tcl $(1)
 
 build/cdl/$(1).cdl: cells/$(1)/$(1).cdl cells/$(1)/chosen.tcl sizer/cdl.tcl

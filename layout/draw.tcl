@@ -71,9 +71,13 @@ proc draw {cell} {
     }
 
     # build views
-    file mkdir [file join $root build gds] [file join $root build lef]
+    # Magic's LEF is left in the cell folder, and the build LEF is written from the final GDS instead.
+    file mkdir [file join $root build gds]
     file copy -force $gds [file join $root build gds $cell.gds]
-    file copy -force [file join $folder $cell.lef] [file join $root build lef $cell.lef]
+    if {[catch {exec [info nameofexecutable] [file join $root views lef.tcl] $cell} message]} {
+        regsub {\n?child process exited abnormally$} $message {} message
+        fail "$cell: $message"
+    }
 }
 
 if {[llength $argv] != 1} {

@@ -77,16 +77,66 @@ proc layout::gate_span {type} {
 }
 
 proc layout::within_span {what type y0 y1} {
-    lassign [gate_span $type] low high distance
+    lassign [gate_span $type] low high
     if {$y0 >= $low && $y1 <= $high} {
         return
     }
-    if {$type eq "n"} {
-        set reason "pSD.j needs [um $distance] um between pSD and an nMOS gate"
+    if {$y0 < $low} {
+        set reasons [span_rules $type low $low]
     } else {
-        set reason "pSD.i needs [um $distance] um of pSD around a pMOS gate"
+        set reasons [span_rules $type high $high]
     }
-    error "layout: $what spans y [um $y0] to [um $y1] um, outside [um $low] to [um $high] um, because $reason"
+    error "layout: $what spans y [um $y0] to [um $y1] um, outside [um $low] to [um $high] um, because [join $reasons { and }]"
+}
+
+# Names every rule whose limit equals the span's bound on that side.
+proc layout::span_rules {type side bound} {
+    set bands [lsort -real -index 0 $::template::psd_bands]
+    lassign [lindex $bands 0] - lower_top
+    lassign [lindex $bands end] upper_bottom upper_top
+    set psd_j [nm $::template::psd_nmos_gate_space]
+    set psd_i [nm $::template::psd_pmos_gate_enclosure]
+    set nw_bottom [nm $::template::nwell_bottom]
+    set nw_top [nm $::template::nwell_top]
+    set reason_j "pSD.j needs [um $psd_j] um between pSD and an nMOS gate"
+    set reason_i "pSD.i needs [um $psd_i] um of pSD around a pMOS gate"
+    set candidates {}
+    switch -- $type,$side {
+        n,low {
+            lappend candidates [expr {[nm $lower_top] + $psd_j}] $reason_j
+        }
+        n,high {
+            lappend candidates [expr {[nm $upper_bottom] - $psd_j}] $reason_j
+            if {[info exists ::template::nwell_nactiv_space]} {
+                set space [nm $::template::nwell_nactiv_space]
+                lappend candidates [expr {$nw_bottom - $space}] "NW.d needs [um $space] um between the NWell and n+ Activ"
+            }
+        }
+        p,low {
+            lappend candidates [expr {[nm $upper_bottom] + $psd_i}] $reason_i
+            if {[info exists ::template::nwell_pactiv_enclosure]} {
+                set enclosure [nm $::template::nwell_pactiv_enclosure]
+                lappend candidates [expr {$nw_bottom + $enclosure}] "NW.c needs [um $enclosure] um of NWell around p+ Activ"
+            }
+        }
+        p,high {
+            lappend candidates [expr {[nm $upper_top] - $psd_i}] $reason_i
+            if {[info exists ::template::nwell_pactiv_enclosure]} {
+                set enclosure [nm $::template::nwell_pactiv_enclosure]
+                lappend candidates [expr {$nw_top - $enclosure}] "NW.c needs [um $enclosure] um of NWell around p+ Activ"
+            }
+        }
+    }
+    set reasons {}
+    foreach {limit reason} $candidates {
+        if {$limit == $bound} {
+            lappend reasons $reason
+        }
+    }
+    if {![llength $reasons]} {
+        set reasons [list "the template's span ends there"]
+    }
+    return $reasons
 }
 
 # SHAPES

@@ -266,7 +266,7 @@ set psd_i "pSD.i needs 0.300 um of pSD around a pMOS gate"
 set span_cases [list \
     1 n 0.48 0.74 0.475 0.735 "0.475 to 0.735 um, outside 0.480 to 1.440 um, because $psd_j" \
     2 n 1.18 1.44 1.185 1.445 "1.185 to 1.445 um, outside 0.480 to 1.440 um, because NW.d *" \
-    3 p 2.06 3.00 2.055 2.995 "2.055 to 2.995 um, outside 2.060 to 3.300 um, because $psd_i" \
+    3 p 2.06 3.00 2.055 2.995 "2.055 to 2.995 um, outside 2.060 to 3.300 um, because $psd_i and NW.c needs 0.310 um of NWell around p+ Activ" \
     4 p 2.18 3.30 2.185 3.305 "2.185 to 3.305 um, outside 2.060 to 3.300 um, because $psd_i"]
 
 foreach {number type y0 y1 past0 past1 message} $span_cases {
