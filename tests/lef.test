@@ -48,6 +48,15 @@ proc gds {name} {
     return $path
 }
 
+# Variables set here reach the writer's environment only.
+set extra_environment {}
+proc environment {} {
+    if {![llength $::extra_environment]} {
+        return {}
+    }
+    list env {*}$::extra_environment
+}
+
 # Runs the writer in a fresh tclsh; returns {exit_code stderr}. A run past
 # the watchdog comes back with timeout's status 124.
 proc run_lef {args} {
@@ -61,14 +70,6 @@ proc run_lef {args} {
         return [list [lindex $code 2] $output]
     }
     return [list -1 $output]
-}
-
-set ::extra_environment {}
-proc environment {} {
-    if {![llength $::extra_environment]} {
-        return {}
-    }
-    list env {*}$::extra_environment
 }
 
 # Writes cell t of a drawn case with a ports file; returns {exit_code stderr lef_or_empty}.
@@ -185,10 +186,9 @@ test lef-1.2 {a ring pin is cut into four rectangles covering it} -body {
 } -result {0 {} {{0.100 1.000 0.340 1.200} {0.100 1.200 0.180 1.800} {0.260 1.200 0.340 1.800} {0.100 1.800 0.340 2.000}}}
 
 test lef-1.3 {the same inputs give the same bytes} -body {
-    lassign [write_case two_pins] code first
-    set before [slurp [file join $::scratch two_pins.lef]]
-    lassign [write_case two_pins] code second
-    expr {$before eq [slurp [file join $::scratch two_pins.lef]]}
+    set before [lindex [write_case two_pins] 2]
+    set after [lindex [write_case two_pins] 2]
+    expr {$before ne {} && $before eq $after}
 } -result 1
 
 # LABELS AND PORTS
@@ -352,6 +352,9 @@ foreach cell $built_cells {
                 }
             }
             set have [list [dict get $pin direction] [dict get $pin use] [dict get $pin shape]]
+            if {[lindex $have 0] eq "OUTPUT TRISTATE"} {
+                lset have 0 OUTPUT
+            }
             if {$have ne $want} {
                 lappend wrong "$name has {$have}, not {$want}"
             }

@@ -1,0 +1,524 @@
+namespace eval char {}
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here cell.tcl]
+source [file join $here corners.tcl]
+
+# SETTINGS
+namespace eval char {
+    variable quick_slew 50e-12  ;# edges that only lead up to a measurement
+    variable spacing 2e-9       ;# between the vectors of a path
+    variable settle_floor 1e-9  ;# after an input edge, before any load
+    variable settle_per_farad 4e4
+    variable window 2e-9        ;# after the last edge of a constraint run, as signoff waits
+    variable bisections 12
+    variable dwell 2e-6         ;# leakage: time held in each state
+    variable options "method=gear reltol=1e-4 chgtol=1e-16 trtol=1"
+}
+
+# NETLIST
+
+proc char::ports {netlist cell} {
+    set chan [open $netlist r]
+    set text [read $chan]
+    close $chan
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> ports]} {
+        error "$netlist has no .subckt $cell"
+    }
+    return $ports
+}
+
+proc char::node {port} {
+    string tolower [regsub -all {\W} $port _]
+}
+
+proc char::supply {port} {
+    if {[regexp -nocase {^(VDD|VPWR)$} $port]} {
+        return power
+    }
+    if {[regexp -nocase {^(VSS|VGND|GND)$} $port]} {
+        return ground
+    }
+    return {}
+}
+
+# NUMBERS
+
+proc char::number {value} {
+    format %.10g $value
+}
+
+proc char::volts {corner level} {
+    expr {$level ? [dict get $corner vdd] : 0}
+}
+
+# PATHS
+# A path's first vector holds from time 0 (the operating point), and each
+# later vector follows after the spacing, with quick edges.
+
+proc char::path_points {model corner path pin} {
+    variable quick_slew
+    variable spacing
+    set at [lsearch -exact [dict get $model inputs] $pin]
+    set ramp [expr {$quick_slew / 0.6}]
+    set level [lindex $path 0 $at]
+    set points [list 0 [volts $corner $level]]
+    for {set step 1} {$step < [llength $path]} {incr step} {
+        set next [lindex $path $step $at]
+        if {$next != $level} {
+            set time [expr {$step * $spacing}]
+            lappend points [number [expr {$time - $ramp / 2}]] [volts $corner $level] \
+                [number [expr {$time + $ramp / 2}]] [volts $corner $next]
+            set level $next
+        }
+    }
+    return $points
+}
+
+# When the first measured edge may start.
+proc char::path_end {path} {
+    variable spacing
+    if {[llength $path] == 1} {
+        return 1e-10
+    }
+    expr {[llength $path] * $spacing}
+}
+
+proc char::static_sources {model corner path skip} {
+    set lines {}
+    foreach pin [dict get $model inputs] {
+        if {$pin ni $skip} {
+            lappend lines "alter @v[node $pin]\[pwl\] = \[ [path_points $model $corner $path $pin] \]"
+        }
+    }
+    return $lines
+}
+
+# Lines that give tend, tlast and tmax from tw (the start of the window).
+proc char::run_lines {} {
+    list \
+        "let tlast = tend - 1e-12" \
+        "let tmax = (tend - tw) / 100" \
+        "tran 1e-12 \$&tend 0 \$&tmax" \
+        "let transients = transients + 1"
+}
+
+# ARCS
+# Delay, output slew, supply energy and the related pin's charge on the
+# 5 by 5 grid. Energy is the supply's charge times vdd less the standing
+# current over the window, so leakage is taken out here.
+
+proc char::arc_block {model corner index arc loads_name slews_name} {
+    variable settle_floor
+    variable settle_per_farad
+    lassign $arc related output edge side state path
+    set vdd [dict get $corner vdd]
+    set out [node $output]
+    set in [node $related]
+    set direction [expr {$edge eq "rise" ? "rise" : "fall"}]
+    set before [input_level $model $state $related]
+    set side_text [join [dict values [dict map {pin level} $side {list $pin=$level}]] " "]
+
+    set lines [list "* ARC $index: $related [expr {$before ? "falls" : "rises"}], $output [expr {$edge eq "rise" ? "rises" : "falls"}] ($side_text)"]
+    lappend lines {*}[static_sources $model $corner $path [list $related]]
+    set count [llength [dict get $corner table_points]]
+    lappend lines "foreach n [join [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24} 0 [expr {$count - 1}]] { }]"
+    lappend lines \
+        "  let slew = ${slews_name}\[\$n\]" \
+        "  let load = ${loads_name}\[\$n\]" \
+        "  let ramp = slew / 0.6" \
+        "  let t0 = [number [path_end $path]]" \
+        "  let t1 = t0 + ramp" \
+        "  let te = t0 + ramp / 2" \
+        "  let tw = t0 - 1e-11" \
+        "  let tend = t1 + [number $settle_floor] + [number $settle_per_farad] * load" \
+        "  alter cload_$out = \$&load" \
+        "  alter @v$in\[pwl\] = \[ [path_points $model $corner $path $related] \$&t0 [volts $corner $before] \$&t1 [volts $corner [expr {1 - $before}]] \]"
+    lappend lines {*}[lmap line [run_lines] {string cat "  " $line}]
+    foreach {name share} {mid 0.5 low 0.2 high 0.8} {
+        lappend lines "  meas tran cross_$name when v($out)=[number [expr {$share * $vdd}]] $direction=1 td=\$&tw"
+    }
+    lappend lines \
+        "  meas tran supply integ i(vvdd) from=\$&tw to=\$&tend" \
+        "  meas tran standing find i(vvdd) at=\$&tlast" \
+        "  meas tran input integ i(v$in) from=\$&tw to=\$&tend" \
+        "  meas tran input_standing find i(v$in) at=\$&tlast" \
+        "  meas tran final find v($out) at=\$&tlast" \
+        "  let delay = cross_mid - te" \
+        "  let slew_out = abs(cross_high - cross_low)" \
+        "  let energy = -[number $vdd] * (supply - standing * (tend - tw))" \
+        "  let charge = -(input - input_standing * (tend - tw))"
+    set names {}
+    foreach {name vector} {delay delay slew slew_out energy energy charge charge final final} {
+        lappend lines "  echo \"arc.$index.$name.\$n = \$&$vector\""
+        lappend names arc.$index.$name
+    }
+    lappend lines "  destroy all" "end"
+    list $lines $names
+}
+
+# QUIET TOGGLES
+# The pin rises and falls again with no output moving, at each table slew and
+# the lightest load; the supply energy of each edge and the pin's charge.
+
+proc char::quiet_block {model corner index quiet slews_name} {
+    variable settle_floor
+    lassign $quiet pin state path
+    set in [node $pin]
+    set levels [join [lmap other [dict get $model inputs] {
+        expr {$other eq $pin ? [continue] : "$other=[input_level $model $state $other]"}
+    }] " "]
+    set lines [list "* QUIET $index: $pin rises and falls ($levels)"]
+    lappend lines {*}[static_sources $model $corner $path [list $pin]]
+    set count [llength [dict get $corner table_points]]
+    lappend lines "foreach n [join [lrange {0 1 2 3 4 5 6 7 8 9} 0 [expr {$count - 1}]] { }]"
+    lappend lines \
+        "  let slew = ${slews_name}\[\$n\]" \
+        "  let ramp = slew / 0.6" \
+        "  let r0 = [number [path_end $path]]" \
+        "  let r1 = r0 + ramp" \
+        "  let f0 = r1 + [number [expr {2 * $settle_floor}]]" \
+        "  let f1 = f0 + ramp" \
+        "  let tw = r0 - 1e-11" \
+        "  let tf = f0 - 1e-11" \
+        "  let tfirst = tf - 1e-12" \
+        "  let tend = f1 + [number [expr {2 * $settle_floor}]]" \
+        "  alter @v$in\[pwl\] = \[ [path_points $model $corner $path $pin] \$&r0 0 \$&r1 [dict get $corner vdd] \$&f0 [dict get $corner vdd] \$&f1 0 \]"
+    lappend lines {*}[lmap line [run_lines] {string cat "  " $line}]
+    lappend lines \
+        "  meas tran rise_supply integ i(vvdd) from=\$&tw to=\$&tf" \
+        "  meas tran rise_standing find i(vvdd) at=\$&tfirst" \
+        "  meas tran fall_supply integ i(vvdd) from=\$&tf to=\$&tend" \
+        "  meas tran fall_standing find i(vvdd) at=\$&tlast" \
+        "  meas tran rise_input integ i(v$in) from=\$&tw to=\$&tf" \
+        "  meas tran rise_input_standing find i(v$in) at=\$&tfirst" \
+        "  meas tran fall_input integ i(v$in) from=\$&tf to=\$&tend" \
+        "  meas tran fall_input_standing find i(v$in) at=\$&tlast" \
+        "  let rise_energy = -[number [dict get $corner vdd]] * (rise_supply - rise_standing * (tf - tw))" \
+        "  let fall_energy = -[number [dict get $corner vdd]] * (fall_supply - fall_standing * (tend - tf))" \
+        "  let rise_charge = -(rise_input - rise_input_standing * (tf - tw))" \
+        "  let fall_charge = -(fall_input - fall_input_standing * (tend - tf))"
+    set names {}
+    foreach vector {rise_energy fall_energy rise_charge fall_charge} {
+        lappend lines "  echo \"quiet.$index.$vector.\$n = \$&$vector\""
+        lappend names quiet.$index.$vector
+    }
+    foreach output [dict get $model outputs] {
+        set out [node $output]
+        lappend lines \
+            "  meas tran top_$out max v($out) from=\$&tw to=\$&tend" \
+            "  meas tran bottom_$out min v($out) from=\$&tw to=\$&tend" \
+            "  echo \"quiet.$index.top_$out.\$n = \$&top_$out\"" \
+            "  echo \"quiet.$index.bottom_$out.\$n = \$&bottom_$out\""
+        lappend names quiet.$index.top_$out quiet.$index.bottom_$out
+    }
+    lappend lines "  destroy all" "end"
+    list $lines $names
+}
+
+# LEAKAGE
+# One run through every reachable state. Floating stack nodes discharge
+# through transistors that are turning off, so the current takes about a
+# microsecond to reach its DC value; each state is held for the dwell and
+# the last quarter of it is averaged.
+
+proc char::leakage_block {model corner tour} {
+    variable dwell
+    variable quick_slew
+    lassign $tour vectors visits
+    set ramp [expr {$quick_slew / 0.6}]
+    set lines [list "* LEAKAGE: every reachable state in turn, [number [expr {$dwell * 1e6}]] us each"]
+    foreach pin [dict get $model inputs] {
+        set at [lsearch -exact [dict get $model inputs] $pin]
+        set level [lindex $vectors 0 $at]
+        set points [list 0 [volts $corner $level]]
+        for {set step 1} {$step < [llength $vectors]} {incr step} {
+            set next [lindex $vectors $step $at]
+            if {$next != $level} {
+                set time [expr {$step * $dwell}]
+                lappend points [number [expr {$time - $ramp / 2}]] [volts $corner $level] \
+                    [number [expr {$time + $ramp / 2}]] [volts $corner $next]
+                set level $next
+            }
+        }
+        lappend lines "alter @v[node $pin]\[pwl\] = \[ $points \]"
+    }
+    foreach output [dict get $model outputs] {
+        lappend lines "alter cload_[node $output] = 1e-15"
+    }
+    set end [expr {[llength $vectors] * $dwell}]
+    lappend lines "tran 1e-11 [number $end] 0 [number [expr {$dwell / 20}]]" "let transients = transients + 1"
+    set names {}
+    foreach visit $visits {
+        lassign $visit state step
+        set index [lsearch -exact $visits $visit]
+        set stop [expr {($step + 1) * $dwell - $ramp}]
+        set start [expr {($step + 0.75) * $dwell}]
+        lappend lines \
+            "meas tran current_$index avg i(vvdd) from=[number $start] to=[number $stop]" \
+            "let power_$index = -[number [dict get $corner vdd]] * current_$index" \
+            "echo \"leak.$index.power = \$&power_$index\""
+        lappend names leak.$index.power
+        foreach output [dict get $model outputs] {
+            set out [node $output]
+            lappend lines \
+                "meas tran level_${out}_$index find v($out) at=[number $stop]" \
+                "echo \"leak.$index.$out = \$&level_${out}_$index\""
+            lappend names leak.$index.$out
+        }
+    }
+    lappend lines "destroy all"
+    list $lines $names
+}
+
+# CONSTRAINTS
+# Each limit is found by bisection between a gap at which the cell works and
+# one at which it fails, with a fixed number of steps. A run works when every
+# output ends within 30% of its expected rail and an output that should stand
+# never moves half way, as signoff judges. Both ends are simulated first, so
+# a bracket that misses the limit fails the reading.
+
+proc char::race_lines {model corner race label} {
+    variable window
+    set vdd [dict get $corner vdd]
+    set kind [dict get $race kind]
+    set data [node [dict get $race data]]
+    set clock [node [dict get $race clock]]
+    set path [dict get $race path]
+    set state [dict get $race state]
+    set lines {}
+    if {$kind eq "pulse"} {
+        set closed [input_level $model $state [dict get $race clock]]
+        set open [expr {1 - $closed}]
+        lappend lines \
+            "let a1 = base - rc / 2" \
+            "let b2 = base + gap + rc / 2" \
+            "if gap lt rc" \
+            "  let m1 = base + gap - rc / 2" \
+            "  let m2 = base + rc / 2" \
+            "  let share = gap / rc" \
+            "else" \
+            "  let m1 = base + rc / 2" \
+            "  let m2 = base + gap - rc / 2" \
+            "  let share = 1" \
+            "end" \
+            "let peak = [volts $corner $closed] + ([number [expr {$open ? $vdd : -$vdd}]]) * share" \
+            "let tw = a1 - 1e-11" \
+            "let tend = b2 + [number $window]" \
+            "alter @v$clock\[pwl\] = \[ [path_points $model $corner $path [dict get $race clock]] \$&a1 [volts $corner $closed] \$&m1 \$&peak \$&m2 \$&peak \$&b2 [volts $corner $closed] \]"
+    } else {
+        set data_before [input_level $model $state [dict get $race data]]
+        set clock_before [input_level $model $state [dict get $race clock]]
+        if {$kind eq "setup"} {
+            lappend lines "let td = base" "let tc = base + gap"
+        } else {
+            lappend lines "let tc = base" "let td = base + gap"
+        }
+        lappend lines \
+            "let tw = base + (gap - abs(gap)) / 2 - rmax / 2 - 1e-11" \
+            "let tend = base + (gap + abs(gap)) / 2 + rmax / 2 + [number $window]" \
+            "let d0 = td - rd / 2" \
+            "let d1 = td + rd / 2" \
+            "let c0 = tc - rc / 2" \
+            "let c1 = tc + rc / 2" \
+            "alter @v$data\[pwl\] = \[ [path_points $model $corner $path [dict get $race data]] \$&d0 [volts $corner $data_before] \$&d1 [volts $corner [expr {1 - $data_before}]] \]" \
+            "alter @v$clock\[pwl\] = \[ [path_points $model $corner $path [dict get $race clock]] \$&c0 [volts $corner $clock_before] \$&c1 [volts $corner [expr {1 - $clock_before}]] \]"
+    }
+    lappend lines {*}[run_lines]
+
+    set tests {}
+    set names {}
+    foreach output [dict get $model outputs] {
+        set out [node $output]
+        set final [output_level $model [dict get $race after] $output]
+        lappend lines \
+            "meas tran end_$out find v($out) at=\$&tlast" \
+            "meas tran top_$out max v($out) from=\$&tw to=\$&tend" \
+            "meas tran bottom_$out min v($out) from=\$&tw to=\$&tend"
+        if {$final} {
+            lappend tests "(end_$out gt [number [expr {0.7 * $vdd}]])"
+        } else {
+            lappend tests "(end_$out lt [number [expr {0.3 * $vdd}]])"
+        }
+        if {$output in [dict get $race standing]} {
+            if {$final} {
+                lappend tests "(bottom_$out gt [number [expr {0.5 * $vdd}]])"
+            } else {
+                lappend tests "(top_$out lt [number [expr {0.5 * $vdd}]])"
+            }
+        }
+        lappend names end_$out top_$out bottom_$out
+    }
+    lappend lines "let works = [join $tests { and }]" \
+        "set verdict = 0" \
+        "if works" \
+        "  set verdict = 1" \
+        "end"
+    set stem [dict get $race name]
+    lappend lines "echo \"$stem.gap.$label = \$&gap\""
+    foreach name $names {
+        lappend lines "echo \"$stem.$name.$label = \$&$name\""
+    }
+    lappend lines "destroy all"
+    return $lines
+}
+
+proc char::bisection_block {model corner race} {
+    variable bisections
+    variable window
+    set stem [dict get $race name]
+    set rd [expr {[dict get $race data_slew] / 0.6}]
+    set rc [expr {[dict get $race clock_slew] / 0.6}]
+    set rmax [expr {max($rd, $rc)}]
+    set kind [dict get $race kind]
+    set start [path_end [dict get $race path]]
+    if {$kind eq "pulse"} {
+        set low 0
+        set high [expr {$rc + 1e-9}]
+        set base [expr {$start + $rc}]
+    } else {
+        set high [expr {($rd + $rc) / 2 + 5e-10}]
+        set low [expr {-$high}]
+        set base [expr {$start + $high + $rmax}]
+    }
+    set lines [list "* [string toupper $kind] [dict get $race title]"]
+    set skip [list [dict get $race clock]]
+    if {$kind ne "pulse"} {
+        lappend skip [dict get $race data]
+    }
+    lappend lines {*}[static_sources $model $corner [dict get $race path] $skip]
+    foreach output [dict get $model outputs] {
+        lappend lines "alter cload_[node $output] = [number [dict get $race load]]"
+    }
+    lappend lines \
+        "let rd = [number $rd]" \
+        "let rc = [number $rc]" \
+        "let rmax = [number $rmax]" \
+        "let base = [number $base]" \
+        "let lo = [number $low]" \
+        "let hi = [number $high]" \
+        "let gap = hi"
+    lappend lines {*}[race_lines $model $corner $race hi]
+    if {$kind ne "pulse"} {
+        lappend lines "let gap = lo"
+        lappend lines {*}[race_lines $model $corner $race lo]
+    }
+    lappend lines "let step = 0" "repeat $bisections" "  let step = step + 1" "  let gap = (lo + hi) / 2"
+    lappend lines {*}[lmap line [race_lines $model $corner $race {$&step}] {string cat "  " $line}]
+    lappend lines "  if \$verdict" "    let hi = gap" "  else" "    let lo = gap" "  end" "end"
+    lappend lines "echo \"$stem.value = \$&hi\""
+
+    set names {}
+    set labels [expr {$kind eq "pulse" ? {hi} : {hi lo}}]
+    for {set step 1} {$step <= $bisections} {incr step} {
+        lappend labels $step
+    }
+    foreach label $labels {
+        lappend names $stem.gap.$label
+        foreach output [dict get $model outputs] {
+            set out [node $output]
+            foreach name [list end_$out top_$out bottom_$out] {
+                lappend names $stem.$name.$label
+            }
+        }
+    }
+    lappend names $stem.value
+    list $lines $names
+}
+
+# DECK
+
+proc char::deck {cell corner plan netlist} {
+    set model [dict get $plan model]
+    set grid [dict get $plan grid]
+    set ports [ports $netlist $cell]
+    foreach pin [concat [dict get $model inputs] [dict get $model outputs]] {
+        if {$pin ni $ports} {
+            error "$cell: the netlist has no port $pin"
+        }
+    }
+    foreach port $ports {
+        if {[supply $port] eq {} && $port ni [concat [dict get $model inputs] [dict get $model outputs]]} {
+            error "$cell: the port $port is no pin of the spec and no supply"
+        }
+    }
+
+    set kit [kit_root]
+    set models [file join $kit libs.tech ngspice models]
+    set lines [list \
+        "* $cell at [dict get $corner name] ([dict get $corner vdd] V, [dict get $corner temp] C, [dict get $corner mos]), written by char/deck.tcl" \
+        ".lib [file join $models cornerMOSlv.lib] [dict get $corner mos]" \
+        ".lib [file join $models cornerRES.lib] [dict get $corner res]" \
+        ".lib [file join $models cornerCAP.lib] [dict get $corner cap]" \
+        ".include \"[dict get $plan netlist_path]\"" \
+        ".temp [dict get $corner temp]" \
+        ".option [set [namespace current]::options]" \
+        "" \
+        "xdut [join [lmap port $ports {node $port}] { }] $cell"]
+    foreach port $ports {
+        switch -- [supply $port] {
+            power {lappend lines "v[node $port] [node $port] 0 [dict get $corner vdd]"}
+            ground {lappend lines "v[node $port] [node $port] 0 0"}
+        }
+    }
+    foreach pin [dict get $model inputs] {
+        lappend lines "v[node $pin] [node $pin] 0 pwl(0 0 1 0)"
+    }
+    foreach pin [dict get $model outputs] {
+        lappend lines "cload_[node $pin] [node $pin] 0 1e-15"
+    }
+
+    set slews [dict get $grid slews]
+    set loads [dict get $grid loads]
+    set table_slews {}
+    set table_loads {}
+    foreach slew $slews {
+        foreach load $loads {
+            lappend table_slews [number $slew]
+            lappend table_loads [number $load]
+        }
+    }
+    lappend lines "" ".control" "let transients = 0" \
+        "compose table_slews values $table_slews" \
+        "compose table_loads values $table_loads" \
+        "compose slews values [lmap slew $slews {number $slew}]"
+    dict set corner table_points [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24} 0 [expr {[llength $table_slews] - 1}]]
+
+    set names {}
+    set index 0
+    foreach arc [dict get $plan arcs] {
+        lassign [arc_block $model $corner $index $arc table_loads table_slews] block found
+        lappend lines "" {*}$block
+        lappend names {*}[expand $found [llength $table_slews]]
+        incr index
+    }
+    dict set corner table_points [lrange {0 1 2 3 4 5 6 7 8 9} 0 [expr {[llength $slews] - 1}]]
+    set index 0
+    foreach quiet [dict get $plan quiet] {
+        lassign [quiet_block $model $corner $index $quiet slews] block found
+        lappend lines "" {*}$block
+        lappend names {*}[expand $found [llength $slews]]
+        incr index
+    }
+    lassign [leakage_block $model $corner [dict get $plan tour]] block found
+    lappend lines "" {*}$block
+    lappend names {*}$found
+    foreach race [dict get $plan races] {
+        lassign [bisection_block $model $corner $race] block found
+        lappend lines "" {*}$block
+        lappend names {*}$found
+    }
+    lappend lines "" "echo \"session.transients = \$&transients\"" "quit" ".endc" ".end"
+    lappend names session.transients
+    list [join $lines \n]\n $names
+}
+
+proc char::expand {stems count} {
+    set names {}
+    foreach stem $stems {
+        for {set n 0} {$n < $count} {incr n} {
+            lappend names $stem.$n
+        }
+    }
+    return $names
+}
