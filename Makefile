@@ -1,4 +1,4 @@
-CELLS := dur_maj3_1 dur_celem_1 dur_plat_1 dur_pgen_2
+CELLS := dur_maj3_1 dur_celem_1 dur_plat_1 dur_pgen_2 dur_cfgbit_1
 
 TCLSH ?= tclsh
 SIGNOFF ?= signoff

@@ -108,7 +108,7 @@ proc char::run_lines {} {
 # 5 by 5 grid. Energy is the supply's charge times vdd less the standing
 # current over the window, so leakage is taken out here.
 
-proc char::arc_block {model corner index arc loads_name slews_name} {
+proc char::arc_block {model corner index arc count loads_name slews_name} {
     variable settle_floor
     variable settle_per_farad
     lassign $arc related output edge side state path
@@ -121,8 +121,7 @@ proc char::arc_block {model corner index arc loads_name slews_name} {
 
     set lines [list "* ARC $index: $related [expr {$before ? "falls" : "rises"}], $output [expr {$edge eq "rise" ? "rises" : "falls"}] ($side_text)"]
     lappend lines {*}[static_sources $model $corner $path [list $related]]
-    set count [llength [dict get $corner table_points]]
-    lappend lines "foreach n [join [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24} 0 [expr {$count - 1}]] { }]"
+    lappend lines "foreach n [indices $count]"
     lappend lines \
         "  let slew = ${slews_name}\[\$n\]" \
         "  let load = ${loads_name}\[\$n\]" \
@@ -161,7 +160,7 @@ proc char::arc_block {model corner index arc loads_name slews_name} {
 # The pin rises and falls again with no output moving, at each table slew and
 # the lightest load; the supply energy of each edge and the pin's charge.
 
-proc char::quiet_block {model corner index quiet slews_name} {
+proc char::quiet_block {model corner index quiet count slews_name} {
     variable settle_floor
     lassign $quiet pin state path
     set in [node $pin]
@@ -170,8 +169,7 @@ proc char::quiet_block {model corner index quiet slews_name} {
     }] " "]
     set lines [list "* QUIET $index: $pin rises and falls ($levels)"]
     lappend lines {*}[static_sources $model $corner $path [list $pin]]
-    set count [llength [dict get $corner table_points]]
-    lappend lines "foreach n [join [lrange {0 1 2 3 4 5 6 7 8 9} 0 [expr {$count - 1}]] { }]"
+    lappend lines "foreach n [indices $count]"
     lappend lines \
         "  let slew = ${slews_name}\[\$n\]" \
         "  let ramp = slew / 0.6" \
@@ -482,20 +480,18 @@ proc char::deck {cell corner plan netlist} {
         "compose table_slews values $table_slews" \
         "compose table_loads values $table_loads" \
         "compose slews values [lmap slew $slews {number $slew}]"
-    dict set corner table_points [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24} 0 [expr {[llength $table_slews] - 1}]]
 
     set names {}
     set index 0
     foreach arc [dict get $plan arcs] {
-        lassign [arc_block $model $corner $index $arc table_loads table_slews] block found
+        lassign [arc_block $model $corner $index $arc [llength $table_slews] table_loads table_slews] block found
         lappend lines "" {*}$block
         lappend names {*}[expand $found [llength $table_slews]]
         incr index
     }
-    dict set corner table_points [lrange {0 1 2 3 4 5 6 7 8 9} 0 [expr {[llength $slews] - 1}]]
     set index 0
     foreach quiet [dict get $plan quiet] {
-        lassign [quiet_block $model $corner $index $quiet slews] block found
+        lassign [quiet_block $model $corner $index $quiet [llength $slews] slews] block found
         lappend lines "" {*}$block
         lappend names {*}[expand $found [llength $slews]]
         incr index
@@ -511,6 +507,14 @@ proc char::deck {cell corner plan netlist} {
     lappend lines "" "echo \"session.transients = \$&transients\"" "quit" ".endc" ".end"
     lappend names session.transients
     list [join $lines \n]\n $names
+}
+
+proc char::indices {count} {
+    set found {}
+    for {set n 0} {$n < $count} {incr n} {
+        lappend found $n
+    }
+    join $found " "
 }
 
 proc char::expand {stems count} {

@@ -1,0 +1,322 @@
+source [file join [file dirname [info script]] .. dur_plat_1 core.tcl]
+
+set wnv [layout::var wnv]
+set wpv [layout::var wpv]
+set wnq [layout::var wnq]
+set wpq [layout::var wpq]
+set wnr [layout::var wnr]
+set wpr [layout::var wpr]
+
+# ROWS, LANES AND PADS (um)
+set n_bottom 0.48
+set p_top 3.30
+set n_end [expr {$n_bottom - 0.18}]
+set p_end [expr {$p_top + 0.18}]
+set pin_lane 1.26            ;# NRM, RE, Q and RB pins
+set input_lane 2.10          ;# qa from copy A
+set low_pad 1.36             ;# qc and the lower NRMN pad, above the x strap
+set high_pad 2.42            ;# qb, REN and the upper NRMN pad, below the u strap
+set y_lane 1.89              ;# y on Metal2 across the voter
+set nrm_bar 1.80             ;# lower edge of the poly joining the NRM gates
+set x_strap 0.97             ;# x, inside the nMOS row
+set u_strap 2.81             ;# u, inside the pMOS row
+set qc_bus 0.22              ;# Metal2 under the copies
+set qb_bus 2.93              ;# Metal2 over copy B
+set d_bus 3.34               ;# Metal2 over the whole cell
+
+# KIT SPACINGS (nm)
+set m1_space 180
+set m2_space 210
+set landing_half 145
+
+# HELPERS
+proc nm {um} {
+    return [layout::nm $um]
+}
+
+# Metal2 from (x, y0) to (x, y1), 0.20 um wide.
+proc riser {x y0 y1} {
+    layout::m2 [expr {$x - 100}] [expr {min($y0, $y1)}] [expr {$x + 100}] [expr {max($y0, $y1)}]
+}
+
+# Metal2 from (x0, y) to (x1, y), 0.20 um tall.
+proc run {y x0 x1} {
+    layout::m2 [expr {min($x0, $x1) - 100}] [expr {$y - 100}] [expr {max($x0, $x1) + 100}] [expr {$y + 100}]
+}
+
+# Diffusion contacts whose Metal1 overhangs the cut sideways rather than up
+# and down, so that a strap can pass 0.18 um above or below.
+proc flat_contact {type index y0} {
+    set x [layout::cx $index]
+    layout::paint [expr {$type eq "n" ? "ndc" : "pdc"}] [expr {$x - 80}] $y0 [expr {$x + 80}] [expr {$y0 + 160}]
+    layout::m1 [expr {$x - 130}] $y0 [expr {$x + 130}] [expr {$y0 + 160}]
+}
+
+# Metal1 of 0.30 by 0.31 um on a via or pad, for M1.d. SHIFT (nm) moves it
+# up or down to clear a strap.
+proc pad_metal {x y {shift 0}} {
+    layout::m1 [expr {$x - 150}] [expr {$y - 155 + $shift}] [expr {$x + 150}] [expr {$y + 155 + $shift}]
+}
+
+# First Metal2 track whose Via1_XX landing lies right of x (nm).
+proc first_track {x} {
+    variable landing_half
+    set pitch [nm $::template::m2_pitch]
+    return [expr {int(ceil(($x + $landing_half) / double($pitch)))}]
+}
+
+# Pin bar on the Metal1 track at y (um) covering Metal2 tracks FIRST to LAST.
+proc track_bar {y first last} {
+    variable landing_half
+    set pitch [nm $::template::m2_pitch]
+    set y [nm $y]
+    set bar [list [expr {$first * $pitch - $landing_half}] [expr {$y - 105}] [expr {$last * $pitch + $landing_half}] [expr {$y + 105}]]
+    layout::m1 {*}$bar
+    return $bar
+}
+
+proc port_at {name order class rectangle} {
+    lassign $rectangle x0 y0 x1 y1
+    layout::port $name $order $class signal [layout::um $x0] [layout::um $y0] [layout::um $x1] [layout::um $y1]
+}
+
+# VOTER COLUMNS
+# 0 y, 1 qa, 2 x, 3 qb, 4 rail, 5 qc, 6 x, 7 n NRM p NRMN, 8 rail,
+# 9 NRM, 10 NRMN, 11 NRM, 12 rail, 13 n NRMN p NRM, 14 y2, 15 qc, 16 y1,
+# 17 qb, 18 y, gap, 20 rail, 21 y, 22 Q, gap, 24 REN, 25 RE, 26 rail,
+# 27 y, 28 stack node, 29 n RE p REN, 30 RB
+proc voter_columns {left wide space} {
+    set stage [list {d 0.40} {g 0.13} {d 0.40} {g 0.13} {d 0.40} {g 0.13} {d 0.40} {g 0.13} \
+        [list d $wide] {g 0.13} {d 0.40} {g 0.13} {d 0.40} {g 0.13} {d 0.40} {g 0.13} {d 0.42} {g 0.13} {d 0.40}]
+    set output {{gap 0.30} {d 0.40} {g 0.13} {d 0.40}}
+    set readback [list [list gap $space] {d 0.40} {g 0.13} {d 0.40} {g 0.13} {d 0.40} {g 0.13} {d 0.40}]
+    return [layout::columns [layout::um $left] [concat $stage $output $readback]]
+}
+
+# PLACEMENT (nm)
+# A faces right toward the voter, B and C face left, so that qa and qb end
+# next to the voter and the storage nodes of B and C stay 3 um apart.
+# The D pin sits between A and the voter with its via to the left of its two
+# landings, because a via on a latch's own D bar would block both of them.
+set copy_sites $plat::sites
+set pitch [nm $::template::site_width]
+set track [nm $::template::m2_pitch]
+set voter_left [expr {$copy_sites * $pitch}]
+set q_column_right [expr {$voter_left - 500}]
+set d_first [first_track [expr {$q_column_right + $m1_space + 2 * $landing_half + $m2_space}]]
+set d_via [expr {$d_first * $track - 2 * $landing_half - $m2_space}]
+set y_link [expr {($d_first + 1) * $track + $landing_half + $m2_space + 100}]
+set stage_left [expr {$y_link - 200}]
+
+# The NRM pin sits over column 8, which is widened until the bar holds two
+# landings clear of the x contacts, the qc riser and the NRMN column. The gap
+# before the readback is widened until the RE bar holds two landings.
+voter_columns $stage_left 0.40 0.30
+set nrm_first [first_track [expr {max([layout::cx 6] + 80 + $m1_space, [layout::cx 5] + $landing_half + $m2_space)}]]
+set nrm_right [expr {($nrm_first + 1) * $track + $landing_half}]
+set wide [expr {$nrm_right + 80 + $m1_space - [layout::cleft 8] - 330}]
+set wide [layout::um [expr {max(400, 10 * int(ceil($wide / 10.0)))}]]
+voter_columns $stage_left $wide 0.30
+set phase [expr {[layout::cx 25] % $track}]
+set shift [expr {$phase < 60 ? 60 - $phase : ($phase > 320 ? $track + 60 - $phase : 0)}]
+set space [layout::um [expr {300 + 10 * int(ceil($shift / 10.0))}]]
+voter_columns $stage_left $wide $space
+set re_last [expr {int(floor(([layout::cx 29] - $landing_half) / double($track)))}]
+set rb_first [expr {max([first_track [expr {[layout::cx 30] - 80}]], $re_last + 2)}]
+set rb_right [expr {($rb_first + 1) * $track + $landing_half}]
+set voter_sites [expr {int(ceil(($rb_right - 320 - $voter_left) / double($pitch)))}]
+
+# FRAME
+set sites [expr {3 * $copy_sites + $voter_sites}]
+layout::begin dur_cfgbit_1 $sites
+layout::frame
+
+# COPIES
+set a [plat::draw 0 a_ {D {"" 0} P {PA 2} Q {qa 0}}]
+set b [plat::draw [expr {$copy_sites + $voter_sites}] b_ {D {"" 0} P {PB 3} Q {qb 0}} 1]
+set c [plat::draw [expr {2 * $copy_sites + $voter_sites}] c_ {D {"" 0} P {PC 4} Q {qc 0}} 1]
+if {[lindex [dict get $a q_column] 2] > $q_column_right} {
+    error "dur_cfgbit_1: the Q column of copy A ends past [layout::um $q_column_right] um"
+}
+voter_columns $stage_left $wide $space
+
+# DIFFUSION
+layout::diffusion vn n 0 18 $n_bottom [expr {$n_bottom + $wnv}]
+layout::diffusion vp p 0 18 [expr {$p_top - $wpv}] $p_top
+layout::diffusion qn n 20 22 $n_bottom [expr {$n_bottom + $wnq}]
+layout::diffusion qp p 20 22 [expr {$p_top - $wpq}] $p_top
+layout::diffusion rn n 24 30 $n_bottom [expr {$n_bottom + $wnr}]
+layout::diffusion rp p 24 30 [expr {$p_top - $wpr}] $p_top
+
+# GATES
+foreach column {1 3 5 9 11 15 17 21 25 27} {
+    layout::gate $column $n_end $p_end
+}
+lassign [layout::gate_pad 1 $input_lane] qa_x
+lassign [layout::gate_pad 3 $high_pad] qb_x
+lassign [layout::gate_pad 5 $low_pad] qc_x
+lassign [layout::gate_pad 15 $low_pad] qc2_x
+lassign [layout::gate_pad 17 $high_pad -0.15] qb2_x
+layout::gate_pad 9 $pin_lane -0.10
+lassign [layout::gate_pad 21 $y_lane -0.15] y_out_x
+lassign [layout::gate_pad 27 $y_lane] y_read_x
+lassign [layout::gate_pad 25 $pin_lane 0.08] re_x
+
+# NRM CROSSOVER
+# Column 7 takes NRM on the nMOS side and NRMN on the pMOS side, column 13
+# the reverse. NRM runs in poly from the nMOS gate of 7 through both
+# inverter fingers to the pMOS gate of 13, and NRMN reaches its two pads on
+# Metal1 from the inverter output.
+set bar_low [nm $nrm_bar]
+set bar_high [expr {$bar_low + 130}]
+layout::paint poly [layout::cleft 7] [nm $n_end] [layout::cright 7] $bar_high
+layout::paint poly [layout::cleft 7] $bar_low [layout::cright 13] $bar_high
+layout::paint poly [layout::cleft 13] $bar_low [layout::cright 13] [nm $p_end]
+set upper_x [expr {[layout::cx 7] + 50}]
+set upper_y [nm $high_pad]
+layout::poly_contact $upper_x $upper_y
+layout::paint poly [layout::cleft 7] [expr {$upper_y - 150}] [layout::cright 7] [nm $p_end]
+layout::paint poly [layout::cleft 7] [expr {$upper_y - 150}] [expr {$upper_x + 150}] [expr {$upper_y + 150}]
+set lower_x [expr {[layout::cx 13] - 50}]
+set lower_y [nm $low_pad]
+layout::poly_contact $lower_x $lower_y
+layout::paint poly [layout::cleft 13] [nm $n_end] [layout::cright 13] [expr {$lower_y + 150}]
+layout::paint poly [expr {$lower_x - 150}] [expr {$lower_y - 150}] [layout::cright 13] [expr {$lower_y + 150}]
+
+# Column 29 the same for RE and REN, each with its own pad.
+set re_pad_x [expr {[layout::cx 29] - 80}]
+layout::poly_contact $re_pad_x [nm $pin_lane]
+layout::paint poly [layout::cleft 29] [nm $n_end] [layout::cright 29] [expr {[nm $pin_lane] + 150}]
+layout::paint poly [expr {$re_pad_x - 150}] [expr {[nm $pin_lane] - 150}] [layout::cright 29] [expr {[nm $pin_lane] + 150}]
+set ren_pad_x [expr {[layout::cx 29] - 80}]
+layout::poly_contact $ren_pad_x [nm $high_pad]
+layout::paint poly [layout::cleft 29] [expr {[nm $high_pad] - 150}] [layout::cright 29] [nm $p_end]
+layout::paint poly [expr {$ren_pad_x - 150}] [expr {[nm $high_pad] - 150}] [layout::cright 29] [expr {[nm $high_pad] + 150}]
+
+# SUPPLIES
+foreach column {8 12} {
+    layout::to_rail vn $column 0.50 0.76
+    layout::to_rail vp $column 2.72 3.56
+}
+set rail_n [expr {[nm $n_bottom] + 70}]
+set rail_p [expr {[nm $p_top] - 230}]
+flat_contact n 4 $rail_n
+layout::m1 [expr {[layout::cx 4] - 130}] 0 [expr {[layout::cx 4] + 130}] $rail_n
+flat_contact p 4 $rail_p
+layout::m1 [expr {[layout::cx 4] - 130}] $rail_p [expr {[layout::cx 4] + 130}] [nm $::template::height]
+layout::to_rail qn 20 0.50 0.76
+layout::to_rail qp 20 2.72 3.56
+layout::to_rail rn 26 0.50 0.76
+layout::to_rail rp 26 2.72 3.56
+
+# X AND U
+foreach column {2 6} {
+    layout::contacts vn $column 0.50 0.76
+    layout::bar $column 0.50 [expr {$x_strap + 0.08}]
+    layout::contacts vp $column 2.72 2.98
+    layout::bar $column [expr {$u_strap - 0.08}] 2.98
+}
+layout::strap $x_strap [expr {[layout::cx 2] - 80}] [expr {[layout::cx 6] + 80}]
+layout::strap $u_strap [expr {[layout::cx 2] - 80}] [expr {[layout::cx 6] + 80}]
+
+# Y
+# Column 0 joins its rows on Metal2 so that qa can pass on Metal1, and the
+# Metal2 lane carries y to column 18 and to the two gates it drives.
+set y0_x [layout::cx 0]
+layout::contacts vn 0 0.50 0.76
+layout::contacts vp 0 2.72 3.28
+layout::via1 $y0_x 630
+layout::m1 [expr {$y0_x - 145}] 500 [expr {$y0_x + 145}] 820
+layout::via1 $y0_x 2900
+layout::m1 [expr {$y0_x - 145}] 2720 [expr {$y0_x + 145}] 3050
+riser $y0_x 630 2900
+plat::through 18 {0.50 0.76} {2.72 3.28}
+set lane [nm $y_lane]
+layout::via1 [layout::cx 18] $lane
+layout::via1 $y_out_x $lane
+layout::via1 $y_read_x $lane
+pad_metal $y_out_x $lane
+pad_metal $y_read_x $lane
+run $lane $y0_x $y_read_x
+
+# QA
+lassign [dict get $a q_column] qa_left
+layout::strap $input_lane $qa_left [expr {$qa_x + 80}]
+
+# QB
+# qb comes over copy B on Metal2 and drops to its two pads.
+lassign [dict get $b q_column] qb_left - qb_right
+set qb_column [expr {($qb_left + $qb_right) / 2}]
+set bus [nm $qb_bus]
+layout::via1 $qb_column $bus
+foreach x [list $qb_x $qb2_x] {
+    layout::via1 $x [nm $high_pad]
+    pad_metal $x [nm $high_pad] -40
+    riser $x [nm $high_pad] $bus
+}
+run $bus $qb_x $qb_column
+
+# QC
+# qc comes under copy B on Metal2 and rises to its two pads.
+lassign [dict get $c q_column] qc_left - qc_right
+set qc_column [expr {($qc_left + $qc_right) / 2}]
+set bus [nm $qc_bus]
+layout::via1 $qc_column 700
+riser $qc_column 700 $bus
+foreach x [list $qc_x $qc2_x] {
+    layout::via1 $x [nm $low_pad]
+    pad_metal $x [nm $low_pad] 25
+    riser $x [nm $low_pad] $bus
+}
+run $bus $qc_x $qc_column
+
+# NRMN
+lassign [plat::through 10 {0.50 0.76} {2.72 3.28}] nrmn_left - nrmn_right
+layout::strap $high_pad [expr {$upper_x - 80}] $nrmn_right
+layout::strap $low_pad $nrmn_left [expr {$lower_x + 80}]
+
+# D
+# The D bars of the three copies and the D pin meet on a Metal2 run along
+# the top of the cell.
+set bus [nm $d_bus]
+set d_ends {}
+foreach copy [list $a $b $c] {
+    lassign [dict get $copy d_bar] x0 y0 x1 y1
+    set x [expr {($x0 + $x1) / 2}]
+    layout::via1 $x [expr {($y0 + $y1) / 2}]
+    riser $x [expr {($y0 + $y1) / 2}] $bus
+    lappend d_ends $x
+}
+run $bus [tcl::mathfunc::min {*}$d_ends] [tcl::mathfunc::max {*}$d_ends]
+set d_bar [track_bar $pin_lane $d_first [expr {$d_first + 1}]]
+layout::via1 $d_via [nm $pin_lane]
+layout::m1 [expr {$d_via - $landing_half}] [lindex $d_bar 1] [lindex $d_bar 0] [lindex $d_bar 3]
+riser $d_via [nm $pin_lane] $bus
+
+# Q
+plat::through 22 {0.50 0.76} {2.58 3.28}
+set q_first [first_track [expr {[layout::cx 18] + 80 + $m1_space}]]
+set q_bar [track_bar $pin_lane $q_first [expr {$q_first + 1}]]
+if {[lindex $q_bar 2] > [layout::cx 24] - 80 - $m1_space || [lindex $q_bar 2] < [layout::cx 22] + 80} {
+    error "dur_cfgbit_1: the Q bar misses its column or reaches the REN column"
+}
+
+# READBACK
+plat::through 24 {0.50 0.76} {2.72 3.28}
+layout::strap $high_pad [layout::cx 24] [expr {$ren_pad_x + 80}]
+lassign [plat::through 30 {0.50 0.76} {2.72 3.28}] rb_left
+set re_bar [list [expr {$re_x - 80}] [expr {[nm $pin_lane] - 105}] [expr {$re_pad_x + 80}] [expr {[nm $pin_lane] + 105}]]
+layout::m1 {*}$re_bar
+set rb_bar [track_bar $pin_lane $rb_first [expr {$rb_first + 1}]]
+layout::m1 $rb_left [lindex $rb_bar 1] [expr {max([lindex $rb_bar 0], $rb_left + 160)}] [lindex $rb_bar 3]
+
+# NRM
+set nrm_bar [track_bar $pin_lane $nrm_first [expr {$nrm_first + 1}]]
+
+# PINS
+port_at D 1 input $d_bar
+port_at NRM 5 input $nrm_bar
+port_at RE 6 input $re_bar
+port_at Q 7 output $q_bar
+port_at RB 8 tristate $rb_bar
+layout::finish

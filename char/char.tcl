@@ -1,0 +1,482 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here deck.tcl]
+source [file join $here measure.tcl]
+
+namespace eval char {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable watchdog 1800  ;# seconds; only stops a hung ngspice, never bounds the work
+}
+
+# PLAN
+# What one session measures, from the spec's function, arcs and constraints.
+
+proc char::plan {cell spec run_folder netlist} {
+    set model [model $spec]
+    set paths [reachable $model]
+    set grid [grid $cell]
+
+    set arcs {}
+    foreach arc [dict get $spec arcs] {
+        lassign $arc related output edge side
+        if {$edge ni {rise fall}} {
+            error "$cell: arc '$arc' has edge $edge, not rise or fall"
+        }
+        lassign [arc_start $model $paths $related $output $edge $side] state path
+        lappend arcs [list $related $output $edge $side $state $path]
+    }
+
+    set quiet {}
+    foreach pin [dict get $model inputs] {
+        foreach pair [quiet_pairs $model $paths $pin] {
+            lappend quiet [list $pin {*}$pair]
+        }
+    }
+
+    set races [races $model $paths $spec $grid]
+    set relative [relative_path $netlist $run_folder]
+    dict create model $model grid $grid arcs $arcs quiet $quiet tour [tour $model $paths] \
+        races $races netlist_path $relative
+}
+
+proc char::relative_path {path folder} {
+    set target [file split [file normalize $path]]
+    set base [file split [file normalize $folder]]
+    set common 0
+    while {$common < [llength $base] && [lindex $target $common] eq [lindex $base $common]} {
+        incr common
+    }
+    set parts [lrepeat [expr {[llength $base] - $common}] ..]
+    file join {*}$parts {*}[lrange $target $common end]
+}
+
+proc char::shortest {model paths test} {
+    set best {}
+    dict for {state path} $paths {
+        if {[{*}$test $model $state] && ($best eq {} || [llength $path] < [llength [lindex $best 1]])} {
+            set best [list $state $path]
+        }
+    }
+    return $best
+}
+
+proc char::pins_at {levels model state} {
+    dict for {pin level} $levels {
+        if {[input_level $model $state $pin] != $level} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Setup and hold of each data edge against the closing clock edge, then the
+# pulse width of the clock's open level, for either value at stake.
+proc char::races {model paths spec grid} {
+    set races {}
+    set slews [dict get $grid constraint_slews]
+    set load [lindex [dict get $grid loads] 0]
+    set clocks {}
+    set counts {setup 0 hold 0 pulse 0}
+    set constraints [expr {[dict exists $spec constraints] ? [dict get $spec constraints] : {}}]
+    foreach constraint $constraints {
+        lassign $constraint data clock clock_edge kind
+        if {$kind ni {setup hold} || $clock_edge ni {rise fall}} {
+            error "constraint '$constraint' is not {DATA CLOCK rise|fall setup|hold}"
+        }
+        set open [expr {$clock_edge eq "fall"}]
+        dict set clocks $clock $open
+        foreach data_edge {rise fall} {
+            set levels [dict create $clock $open $data [expr {$data_edge eq "fall"}]]
+            set found [shortest $model $paths [list char::pins_at $levels]]
+            if {$found eq {}} {
+                error "no state holds $clock open with $data ready to $data_edge"
+            }
+            lassign $found state path
+            if {$kind eq "setup"} {
+                set between [step $model $state $data]
+                set after [step $model $between $clock]
+            } else {
+                set between [step $model $state $clock]
+                set after [step $model $between $data]
+            }
+            set standing [standing $model $state $between $after]
+            foreach data_slew $slews {
+                foreach clock_slew $slews {
+                    set index [dict get $counts $kind]
+                    dict incr counts $kind
+                    lappend races [dict create name $kind.$index kind $kind data $data clock $clock \
+                        clock_edge $clock_edge data_edge $data_edge state $state path $path after $after \
+                        standing $standing data_slew $data_slew clock_slew $clock_slew load $load \
+                        title "$data [expr {$data_edge eq {rise} ? {rises} : {falls}}] against $clock falling; $data [picoseconds $data_slew] ps, $clock [picoseconds $clock_slew] ps"]
+                }
+            }
+        }
+    }
+
+    dict for {clock open} $clocks {
+        set closed [expr {1 - $open}]
+        set stakes {}
+        dict for {state path} $paths {
+            if {[input_level $model $state $clock] != $closed} {
+                continue
+            }
+            set between [step $model $state $clock]
+            set after [step $model $between $clock]
+            if {[lindex $after 1] eq [lindex $state 1]} {
+                continue
+            }
+            set key [lindex $after 1]
+            if {![dict exists $stakes $key] || [llength $path] < [llength [lindex [dict get $stakes $key] 1]]} {
+                dict set stakes $key [list $state $path $after [standing $model $state $between $after]]
+            }
+        }
+        if {![dict size $stakes]} {
+            error "no state lets a pulse on $clock change an output"
+        }
+        dict for {key entry} $stakes {
+            lassign $entry state path after standing
+            foreach slew $slews {
+                set index [dict get $counts pulse]
+                dict incr counts pulse
+                lappend races [dict create name pulse.$index kind pulse data $clock clock $clock \
+                    level [expr {$open ? "high" : "low"}] state $state path $path after $after standing $standing \
+                    data_slew $slew clock_slew $slew load $load \
+                    title "$clock [expr {$open ? {high} : {low}}] pulse writes [join $key { }]; $clock [picoseconds $slew] ps"]
+            }
+        }
+    }
+    return $races
+}
+
+proc char::standing {model before between after} {
+    set found {}
+    foreach output [dict get $model outputs] {
+        set levels [lmap state [list $before $between $after] {output_level $model $state $output}]
+        if {[llength [lsort -unique $levels]] == 1} {
+            lappend found $output
+        }
+    }
+    return $found
+}
+
+proc char::picoseconds {seconds} {
+    format %.4g [expr {$seconds * 1e12}]
+}
+
+# SESSION
+
+proc char::session {cell corner_name} {
+    variable root
+    variable watchdog
+    set corner [corner $corner_name]
+    set spec [read_spec [file join $root cells $cell spec.tcl]]
+    set netlist [file join $root build extracted $cell.spice]
+    if {![file isfile $netlist]} {
+        error "$cell: no extracted netlist $netlist (make extract)"
+    }
+    set folder [file join $root build char $cell $corner_name]
+    file delete -force $folder
+    file mkdir $folder
+    set init [file join $root .spiceinit]
+    if {![file isfile $init]} {
+        error "the project's .spiceinit is missing"
+    }
+    file copy $init [file join $folder .spiceinit]
+
+    set plan [plan $cell $spec $folder $netlist]
+    lassign [deck $cell $corner $plan $netlist] text names
+    set chan [open [file join $folder deck.sp] w]
+    puts -nonewline $chan $text
+    close $chan
+
+    set wall [clock milliseconds]
+    set script "ngspice -b deck.sp > ngspice.log 2>&1; status=\$?; times; exit \$status"
+    set status [catch {exec -ignorestderr timeout $watchdog bash -c "cd [list $folder] && $script"} output]
+    set wall [expr {([clock milliseconds] - $wall) / 1000.0}]
+    set cpu [child_seconds $output]
+    set chan [open [file join $folder ngspice.log] r]
+    set log [read $chan]
+    close $chan
+    if {$status} {
+        error "$cell $corner_name: ngspice failed ([lindex [split $output \n] end]); see [file join $folder ngspice.log]"
+    }
+    set errors [log_errors $log]
+    if {[llength $errors]} {
+        error "$cell $corner_name: ngspice reported [llength $errors] errors, first: [lindex $errors 0]"
+    }
+    if {[catch {read_values $log $names} values]} {
+        error "$cell $corner_name: $values"
+    }
+    set figures [figures $cell $corner $plan $values]
+    set transients [dict get $values session.transients]
+    dict set figures session [dict create transients [expr {int($transients)}] cpu_seconds $cpu wall_seconds $wall]
+
+    set chan [open [file join $folder figures.tcl] w]
+    puts $chan [figures_text $figures]
+    close $chan
+    puts [format "char: %s %s: %d transients, %.3f s per transient, %.1f s CPU, %.1f s wall" \
+        $cell $corner_name [expr {int($transients)}] [expr {$cpu / max(1, $transients)}] $cpu $wall]
+    return $figures
+}
+
+# bash's times prints the shell's own times, then its children's.
+proc char::child_seconds {text} {
+    set lines [lsearch -all -inline -regexp [split $text \n] {^\d+m[\d.]+s \d+m[\d.]+s$}]
+    if {[llength $lines] < 2} {
+        error "no CPU times in '$text'"
+    }
+    set total 0
+    foreach part [lindex $lines end] {
+        regexp {^(\d+)m([\d.]+)s$} $part -> minutes seconds
+        set total [expr {$total + 60 * $minutes + $seconds}]
+    }
+    return $total
+}
+
+# FIGURES
+# Everything in SI units: seconds, farads, joules, watts.
+
+proc char::figures {cell corner plan values} {
+    set model [dict get $plan model]
+    set grid [dict get $plan grid]
+    set vdd [dict get $corner vdd]
+    set slews [dict get $grid slews]
+    set loads [dict get $grid loads]
+    set count [expr {[llength $slews] * [llength $loads]}]
+    set figures [dict create cell $cell corner [dict get $corner name] vdd $vdd temp [dict get $corner temp] \
+        library [dict get $corner library] slews $slews loads $loads \
+        constraint_slews [dict get $grid constraint_slews] max_slew [dict get $grid max_slew]]
+
+    set arcs {}
+    set charges {}
+    set index 0
+    foreach arc [dict get $plan arcs] {
+        lassign $arc related output edge side state path
+        set target [expr {$edge eq "rise" ? $vdd : 0}]
+        set rows {delay {} slew {} energy {}}
+        for {set n 0} {$n < $count} {incr n} {
+            set load [lindex $loads [expr {$n % [llength $loads]}]]
+            set final [dict get $values arc.$index.final.$n]
+            if {abs($final - $target) > 0.02 * $vdd} {
+                error "$cell: arc $index ($related to $output $edge) ends at $final V at point $n, not settled"
+            }
+            set delay [dict get $values arc.$index.delay.$n]
+            set slew [dict get $values arc.$index.slew.$n]
+            if {$slew <= 0} {
+                error "$cell: arc $index has an output slew of $slew s at point $n"
+            }
+            set energy [dict get $values arc.$index.energy.$n]
+            if {$edge eq "rise"} {
+                set energy [expr {$energy - $load * $vdd * $vdd}]
+            }
+            dict lappend rows delay $delay
+            dict lappend rows slew $slew
+            dict lappend rows energy $energy
+            if {$n % [llength $loads] == 0} {
+                set direction [expr {[input_level $model $state $related] ? "fall" : "rise"}]
+                dict lappend charges $related,$direction [expr {abs([dict get $values arc.$index.charge.$n])}]
+            }
+        }
+        set entry [dict create related $related pin $output edge $edge side $side]
+        foreach kind {delay slew energy} {
+            dict set entry $kind [rows [dict get $rows $kind] [llength $loads]]
+        }
+        lappend arcs $entry
+        incr index
+    }
+    dict set figures arcs $arcs
+
+    set pins {}
+    foreach pin [dict get $model inputs] {
+        dict set pins $pin {rise_energy {} fall_energy {}}
+    }
+    set index 0
+    set energies {}
+    foreach quiet [dict get $plan quiet] {
+        lassign $quiet pin state path
+        for {set n 0} {$n < [llength $slews]} {incr n} {
+            foreach output [dict get $model outputs] {
+                set level [expr {[output_level $model $state $output] ? $vdd : 0}]
+                set out [node $output]
+                foreach name [list top_$out bottom_$out] {
+                    if {abs([dict get $values quiet.$index.$name.$n] - $level) > 0.1 * $vdd} {
+                        error "$cell: $output moves while $pin toggles quietly (quiet run $index)"
+                    }
+                }
+            }
+            foreach edge {rise fall} {
+                dict lappend energies $pin,$edge,$n [dict get $values quiet.$index.${edge}_energy.$n]
+                if {$n <= 1} {
+                    dict lappend charges $pin,$edge [expr {abs([dict get $values quiet.$index.${edge}_charge.$n])}]
+                }
+            }
+        }
+        incr index
+    }
+    foreach pin [dict get $model inputs] {
+        foreach edge {rise fall} {
+            if {![dict exists $charges $pin,$edge]} {
+                error "$cell: no run moves $pin to $edge, so its capacitance is unknown"
+            }
+            dict set pins $pin ${edge}_capacitance [expr {[mean [dict get $charges $pin,$edge]] / $vdd}]
+            set table {}
+            for {set n 0} {$n < [llength $slews]} {incr n} {
+                if {![dict exists $energies $pin,$edge,$n]} {
+                    set table {}
+                    break
+                }
+                lappend table [mean [dict get $energies $pin,$edge,$n]]
+            }
+            dict set pins $pin ${edge}_energy $table
+        }
+        dict set pins $pin capacitance [expr {([dict get $pins $pin rise_capacitance] + [dict get $pins $pin fall_capacitance]) / 2}]
+    }
+    dict set figures pins $pins
+
+    set leakage {}
+    set index 0
+    foreach visit [lindex [dict get $plan tour] 1] {
+        lassign $visit state step
+        set power [dict get $values leak.$index.power]
+        if {$power <= 0} {
+            error "$cell: leakage state $index draws $power W"
+        }
+        foreach output [dict get $model outputs] {
+            set level [expr {[output_level $model $state $output] ? $vdd : 0}]
+            if {abs([dict get $values leak.$index.[node $output]] - $level) > 0.1 * $vdd} {
+                error "$cell: $output is not at its level in leakage state $index"
+            }
+        }
+        lappend leakage [dict create levels [levels $model {*}$state] power $power]
+        incr index
+    }
+    dict set figures leakage $leakage
+
+    set constraints {}
+    set pulses {}
+    foreach race [dict get $plan races] {
+        set value [bisect $model $corner $race $values]
+        if {[dict get $race kind] eq "pulse"} {
+            set key [list [dict get $race clock] [dict get $race level]]
+            set at [lsearch -exact [dict get $grid constraint_slews] [dict get $race clock_slew]]
+            set current [expr {[dict exists $pulses $key] ? [dict get $pulses $key] : {}}]
+            while {[llength $current] <= $at} {
+                lappend current {}
+            }
+            set old [lindex $current $at]
+            lset current $at [expr {$old eq {} ? $value : max($old, $value)}]
+            dict set pulses $key $current
+        } else {
+            set key [list [dict get $race kind] [dict get $race data] [dict get $race clock] [dict get $race clock_edge] [dict get $race data_edge]]
+            dict lappend constraints $key $value
+        }
+    }
+    set size [llength [dict get $grid constraint_slews]]
+    dict set figures constraints [dict map {key values} $constraints {rows $values $size}]
+    dict set figures pulses $pulses
+    return $figures
+}
+
+proc char::rows {values width} {
+    set rows {}
+    for {set at 0} {$at < [llength $values]} {incr at $width} {
+        lappend rows [lrange $values $at [expr {$at + $width - 1}]]
+    }
+    return $rows
+}
+
+proc char::mean {values} {
+    expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
+}
+
+# Replays a bisection from its printed runs: each gap must be the midpoint
+# that the verdicts so far give, both ends must hold, and the value is the
+# last gap at which the cell worked.
+proc char::bisect {model corner race values} {
+    variable bisections
+    set stem [dict get $race name]
+    set vdd [dict get $corner vdd]
+    if {![works $model $vdd $race $values hi]} {
+        error "[dict get $race name] ([dict get $race title]): the cell fails even at the long end of the bracket"
+    }
+    set high [dict get $values $stem.gap.hi]
+    if {[dict get $race kind] eq "pulse"} {
+        set low 0.0
+    } else {
+        if {[works $model $vdd $race $values lo]} {
+            error "[dict get $race name] ([dict get $race title]): the cell works even at the short end of the bracket"
+        }
+        set low [dict get $values $stem.gap.lo]
+    }
+    set span [expr {$high - $low}]
+    for {set step 1} {$step <= $bisections} {incr step} {
+        set gap [dict get $values $stem.gap.$step]
+        if {abs($gap - ($low + $high) / 2) > 1e-5 * $span} {
+            error "$stem: step $step ran at $gap s, not at the midpoint [expr {($low + $high) / 2}] s"
+        }
+        if {[works $model $vdd $race $values $step]} {
+            set high $gap
+        } else {
+            set low $gap
+        }
+    }
+    if {abs([dict get $values $stem.value] - $high) > 1e-5 * $span} {
+        error "$stem: ngspice ended at [dict get $values $stem.value] s, the replay at $high s"
+    }
+    return $high
+}
+
+proc char::works {model vdd race values label} {
+    set stem [dict get $race name]
+    foreach output [dict get $model outputs] {
+        set out [node $output]
+        set final [output_level $model [dict get $race after] $output]
+        set end [dict get $values $stem.end_$out.$label]
+        if {$final ? $end <= 0.7 * $vdd : $end >= 0.3 * $vdd} {
+            return 0
+        }
+        if {$output in [dict get $race standing]} {
+            if {$final ? [dict get $values $stem.bottom_$out.$label] <= 0.5 * $vdd
+                    : [dict get $values $stem.top_$out.$label] >= 0.5 * $vdd} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+proc char::figures_text {figures} {
+    set lines {}
+    dict for {key value} $figures {
+        lappend lines [list dict set figures $key $value]
+    }
+    join $lines \n
+}
+
+proc char::read_figures {path} {
+    if {![file isfile $path]} {
+        error "$path: no figures (make char)"
+    }
+    set chan [open $path r]
+    set script [read $chan]
+    close $chan
+    set child [interp create -safe]
+    try {
+        $child eval {set figures {}}
+        $child eval $script
+        set figures [$child eval {set figures}]
+    } finally {
+        interp delete $child
+    }
+    return $figures
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 2} {
+        puts stderr "usage: tclsh char/char.tcl CELL CORNER"
+        exit 2
+    }
+    if {[catch {char::session {*}$argv} message]} {
+        puts stderr "char: $message"
+        exit 1
+    }
+}

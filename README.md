@@ -12,7 +12,7 @@ Every cell is a row cell on the kit's CoreSite (0.48 um by 3.78 um). It carries 
 | dur_celem_1 | static Muller C-element, X follows A when A equals B | A, B, X | drawn |
 | dur_plat_1 | pulse-clocked latch, transparent while P is high | D, P, Q | drawn |
 | dur_pgen_2 | pulse generator for 16 latches | CK, P | drawn |
-| dur_cfgbit_1 | three pulse latches, voter with non-redundant mode, readback | D, PA, PB, PC, NRM, RE, Q, RB | not built |
+| dur_cfgbit_1 | three pulse latches, voter with non-redundant mode, readback | D, PA, PB, PC, NRM, RE, Q, RB | drawn |
 | dur_rmux2_1, dur_rmux4_2, dur_rbuf_4, dur_dfilt_1, dur_pdly_1, dur_majnr_1 | routing and clocking cells | | not built |
 
 What is not built or not met yet stands in `signoff/pending`.
