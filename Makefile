@@ -7,7 +7,14 @@ CONFIG := signoff/durable.toml
 LAYOUT_SOURCES := layout/layout.tcl layout/emit.tcl layout/draw.tcl layout/psd_bands.py template/sg13g2.tcl
 LEF_SOURCES := views/lef.tcl views/gds_shapes.py
 
-.PHONY: all cells test tests signoff views template clean
+.PHONY: all cells test tests signoff views template clean extract char views-build
+
+CHAR_CELLS := dur_maj3_1 dur_celem_1 dur_plat_1
+CORNERS := tt ss
+WORKERS ?= $(shell nproc 2> /dev/null || echo 1)
+LIBS := build/lib/durable_tt_1p20V_25C.lib build/lib/durable_ss_1p08V_125C.lib
+CHAR_SOURCES := char/cell.tcl char/corners.tcl char/deck.tcl char/measure.tcl char/char.tcl char/run.tcl \
+	views/liberty_read.tcl .spiceinit
 
 all: cells
 
@@ -27,6 +34,34 @@ cells: build/gds/$(1).gds build/lef/$(1).lef build/cdl/$(1).cdl
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
 
+# EXTRACTION
+# signoff extract writes the flat netlist that signoff simulates again, so the
+# characterisation includes exactly that file.
+build/extracted/%.spice: build/gds/%.gds build/lef/%.lef build/cdl/%.cdl
+	$(SIGNOFF) extract $(CONFIG) $*
+
+extract: $(foreach cell,$(CHAR_CELLS),build/extracted/$(cell).spice)
+
+# CHARACTERISATION
+# One ngspice session per cell and corner, WORKERS at a time.
+build/char/sessions.stamp: $(foreach cell,$(CHAR_CELLS),build/extracted/$(cell).spice cells/$(cell)/spec.tcl) $(CHAR_SOURCES)
+	$(TCLSH) char/run.tcl -workers $(WORKERS) -corners "$(CORNERS)" $(CHAR_CELLS)
+	@touch $@
+
+char: build/char/sessions.stamp
+
+# GENERATED VIEWS
+build/lib/durable_tt_1p20V_25C.lib: build/char/sessions.stamp views/liberty.tcl $(foreach cell,$(CHAR_CELLS),build/lef/$(cell).lef)
+	$(TCLSH) views/liberty.tcl tt $@ $(CHAR_CELLS)
+
+build/lib/durable_ss_1p08V_125C.lib: build/char/sessions.stamp views/liberty.tcl $(foreach cell,$(CHAR_CELLS),build/lef/$(cell).lef)
+	$(TCLSH) views/liberty.tcl ss $@ $(CHAR_CELLS)
+
+build/verilog/%.v: build/lib/durable_tt_1p20V_25C.lib cells/%/spec.tcl views/verilog.tcl views/liberty_read.tcl
+	$(TCLSH) views/verilog.tcl build/lib/durable_tt_1p20V_25C.lib $* $@
+
+views-build: $(LIBS) $(foreach cell,$(CHAR_CELLS),build/verilog/$(cell).v)
+
 # TESTS AND SIGN-OFF
 # Both parts run even when the first fails, so CI shows the whole state.
 test: cells
@@ -42,10 +77,15 @@ signoff: cells
 	$(SIGNOFF) run $(CONFIG)
 
 # COMMITTED VIEWS
-views: cells
+views: cells views-build
 	@for cell in $(CELLS); do \
 		cp build/cells/$$cell/$$cell.magic.tcl cells/$$cell/$$cell.magic.tcl; \
 	done
+	@for cell in $(CHAR_CELLS); do \
+		cp build/verilog/$$cell.v verilog/$$cell.v; \
+	done
+	@mkdir -p lib
+	cp $(LIBS) lib/
 
 template:
 	$(TCLSH) template/derive.tcl -out template/sg13g2.tcl

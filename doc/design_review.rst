@@ -40,8 +40,9 @@ placement scripts. Findings 1, 2 and 9 come from reasoning, and findings 4, 6,
        NRM is still high, and NRM falls last. The mode register has its own
        strobe that is never gated, and the kit's clock gate
        (sg13g2_lgcp_1) takes the place of an AND cell.
-     - ``durable:spec:cfgbit_modes`` at each skew tap and both corners. The
-       block bench through the same sequence stands under ``durable:routed``.
+     - ``durable:spec:cfgbit_modes`` (benches/cfgbit_modes.sp) at skews of
+       0, 250, 500 and 750 ps at tt and ss. The block bench through the same
+       sequence stands under ``durable:routed``.
    * - 2
      - One Liberty latch cannot model three copies that disagree. Under a
        ``legal`` rule the logic check may write 1 with PA alone and then lower
@@ -51,9 +52,9 @@ placement scripts. Findings 1, 2 and 9 come from reasoning, and findings 4, 6,
        Setup, hold and pulse width on PA, PB and PC are measured by our own
        bench, because ``signoff`` does not simulate constraints under
        ``vectors``.
-     - ``signoff run --only logic`` on dur_cfgbit_1, which stands under
-       ``library:dur_cfgbit_1``, and ``bench:cfgbit_timing`` with its short
-       tests.
+     - ``signoff run --only logic`` drives dur_cfgbit_1 through the mode
+       vectors of the sign-off configuration at tt and ss. The constraints
+       stand under ``bench:cfgbit_timing``.
    * - 3
      - With the flow platform's 0.48 um Metal1 pitch a 3.78 um row is 7.875
        pitches, so a pin sees eight vertical track phases. A 0.26 um pin bar
@@ -189,7 +190,10 @@ for its part. The third review changed the fixes of findings 14 and 17.
        while NRM is low. NRM then rises with every pulse low, and EN_BC falls
        last. One pass of the modes bench starts with copy A upset before the
        entry.
-     - ``durable:spec:cfgbit_modes``
+     - ``durable:spec:cfgbit_modes``. Its upset runs strike copy A with
+       1 pC before the entry and are judged only when copy A has flipped. A
+       copy of the bench with the strike moved after the entry write gave
+       four stale events, one at each skew.
    * - 14
      - CLKB and CLKC share SKEW[1:0], and in the first block each C-element
        joins GCLK with one kit delay cell. The clocks arrive at 0, d and d
@@ -367,8 +371,8 @@ ngspice. Findings 22, 23, 27 and 28 come from reading.
      - The old views of the cell are deleted before Magic runs, and the
        generated script starts from an empty cell.
      - layout/draw.tcl deletes the cell's ``.mag``, ``.ext``, ``.gds`` and
-       ``.lef`` before Magic runs, and the stale-cell cases of
-       ``tests/layout.test`` (``layout-stale-*``) check it.
+       ``.lef`` before Magic runs, and cases layout-9.1 to layout-9.3 of
+       ``tests/layout.test`` check it.
    * - 26
      - netgen printed "Circuits match uniquely" with a 12.7% property error
        and exited 0. It also exits 0 on a real mismatch.
