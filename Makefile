@@ -9,6 +9,9 @@ LEF_SOURCES := views/lef.tcl views/gds_shapes.py
 
 .PHONY: all cells test tests signoff views template clean extract char views-build
 
+# Cells with a generated Liberty entry and Verilog model. dur_pgen_2 and
+# dur_cfgbit_1 join when char/ reads a pulse output, a three-state output and
+# pins that move together.
 CHAR_CELLS := dur_maj3_1 dur_celem_1 dur_plat_1
 CORNERS := tt ss
 WORKERS ?= $(shell nproc 2> /dev/null || echo 1)
@@ -16,7 +19,7 @@ LIBS := build/lib/durable_tt_1p20V_25C.lib build/lib/durable_ss_1p08V_125C.lib
 CHAR_SOURCES := char/cell.tcl char/corners.tcl char/deck.tcl char/measure.tcl char/char.tcl char/run.tcl \
 	views/liberty_read.tcl .spiceinit
 
-all: cells
+all: cells views-build
 
 # CELLS
 define cell_rules
@@ -64,7 +67,7 @@ views-build: $(LIBS) $(foreach cell,$(CHAR_CELLS),build/verilog/$(cell).v)
 
 # TESTS AND SIGN-OFF
 # Both parts run even when the first fails, so CI shows the whole state.
-test: cells
+test: cells views-build
 	@status=0; \
 	$(TCLSH) tests/all.tcl || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
@@ -73,8 +76,16 @@ test: cells
 tests:
 	$(TCLSH) tests/all.tcl
 
-signoff: cells
+signoff: cells views-build
 	$(SIGNOFF) run $(CONFIG)
+
+# TIMING OF dur_cfgbit_1
+# signoff drives dur_cfgbit_1 with vectors and so does not simulate its
+# constraints. The bench measures them on the extracted netlist and writes
+# build/char/dur_cfgbit_1/timing.tcl.
+.PHONY: timing
+timing: build/extracted/dur_cfgbit_1.spice
+	$(TCLSH) benches/cfgbit_timing/timing.tcl
 
 # COMMITTED VIEWS
 views: cells views-build

@@ -253,7 +253,7 @@ proc char::arc_start {model paths related output edge side} {
         }
     }
     if {$best eq {}} {
-        error "no state lets $related make $output $edge with [join [dict map {pin level} $side {list $pin=$level}] { }]"
+        error "no state lets $related make $output $edge with [join [lmap {pin level} $side {string cat $pin = $level}] { }]"
     }
     return $best
 }

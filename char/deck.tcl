@@ -9,10 +9,10 @@ namespace eval char {
     variable quick_slew 50e-12  ;# edges that only lead up to a measurement
     variable spacing 2e-9       ;# between the vectors of a path
     variable settle_floor 1e-9  ;# after an input edge, before any load
-    variable settle_per_farad 4e4
-    variable window 2e-9        ;# after the last edge of a constraint run, as signoff waits
+    variable settle_per_farad 4e4  ;# 40 kohm: several time constants of a drive-1 output at ss
+    variable window 2e-9        ;# after a constraint run's last edge, as long as signoff waits
     variable bisections 12
-    variable dwell 2e-6         ;# leakage: time held in each state
+    variable dwell 2e-4         ;# leakage: time held in each state
     variable options "method=gear reltol=1e-4 chgtol=1e-16 trtol=1"
 }
 
@@ -115,9 +115,8 @@ proc char::arc_block {model corner index arc count loads_name slews_name} {
     set vdd [dict get $corner vdd]
     set out [node $output]
     set in [node $related]
-    set direction [expr {$edge eq "rise" ? "rise" : "fall"}]
     set before [input_level $model $state $related]
-    set side_text [join [dict values [dict map {pin level} $side {list $pin=$level}]] " "]
+    set side_text [join [lmap {pin level} $side {string cat $pin = $level}] " "]
 
     set lines [list "* ARC $index: $related [expr {$before ? "falls" : "rises"}], $output [expr {$edge eq "rise" ? "rises" : "falls"}] ($side_text)"]
     lappend lines {*}[static_sources $model $corner $path [list $related]]
@@ -135,7 +134,7 @@ proc char::arc_block {model corner index arc count loads_name slews_name} {
         "  alter @v$in\[pwl\] = \[ [path_points $model $corner $path $related] \$&t0 [volts $corner $before] \$&t1 [volts $corner [expr {1 - $before}]] \]"
     lappend lines {*}[lmap line [run_lines] {string cat "  " $line}]
     foreach {name share} {mid 0.5 low 0.2 high 0.8} {
-        lappend lines "  meas tran cross_$name when v($out)=[number [expr {$share * $vdd}]] $direction=1 td=\$&tw"
+        lappend lines "  meas tran cross_$name when v($out)=[number [expr {$share * $vdd}]] $edge=1 td=\$&tw"
     }
     lappend lines \
         "  meas tran supply integ i(vvdd) from=\$&tw to=\$&tend" \
@@ -160,7 +159,7 @@ proc char::arc_block {model corner index arc count loads_name slews_name} {
 # The pin rises and falls again with no output moving, at each table slew and
 # the lightest load; the supply energy of each edge and the pin's charge.
 
-proc char::quiet_block {model corner index quiet count slews_name} {
+proc char::quiet_block {model corner index quiet count slews_name load} {
     variable settle_floor
     lassign $quiet pin state path
     set in [node $pin]
@@ -169,6 +168,9 @@ proc char::quiet_block {model corner index quiet count slews_name} {
     }] " "]
     set lines [list "* QUIET $index: $pin rises and falls ($levels)"]
     lappend lines {*}[static_sources $model $corner $path [list $pin]]
+    foreach output [dict get $model outputs] {
+        lappend lines "alter cload_[node $output] = [number $load]"
+    }
     lappend lines "foreach n [indices $count]"
     lappend lines \
         "  let slew = ${slews_name}\[\$n\]" \
@@ -215,12 +217,14 @@ proc char::quiet_block {model corner index quiet count slews_name} {
 }
 
 # LEAKAGE
-# One run through every reachable state. Floating stack nodes discharge
-# through transistors that are turning off, so the current takes about a
-# microsecond to reach its DC value; each state is held for the dwell and
-# the last quarter of it is averaged.
+# One run through every reachable state. A node between two transistors that
+# are both off settles only through their leakage, and at 25 C the current of
+# a holding latch was still 10% from its DC value after 20 us. Each state is
+# held for 200 us, which costs few time steps, and the last quarter of it is
+# averaged. The power counts the inputs held high
+# as well as the supply, since their gate leakage is the cell's too.
 
-proc char::leakage_block {model corner tour} {
+proc char::leakage_block {model corner tour load} {
     variable dwell
     variable quick_slew
     lassign $tour vectors visits
@@ -242,19 +246,29 @@ proc char::leakage_block {model corner tour} {
         lappend lines "alter @v[node $pin]\[pwl\] = \[ $points \]"
     }
     foreach output [dict get $model outputs] {
-        lappend lines "alter cload_[node $output] = 1e-15"
+        lappend lines "alter cload_[node $output] = [number $load]"
     }
     set end [expr {[llength $vectors] * $dwell}]
     lappend lines "tran 1e-11 [number $end] 0 [number [expr {$dwell / 20}]]" "let transients = transients + 1"
     set names {}
+    set index 0
     foreach visit $visits {
         lassign $visit state step
-        set index [lsearch -exact $visits $visit]
         set stop [expr {($step + 1) * $dwell - $ramp}]
         set start [expr {($step + 0.75) * $dwell}]
+        set sources [list vvdd]
+        foreach pin [dict get $model inputs] {
+            if {[input_level $model $state $pin]} {
+                lappend sources v[node $pin]
+            }
+        }
+        set terms {}
+        foreach source $sources {
+            lappend lines "meas tran current_${source}_$index avg i($source) from=[number $start] to=[number $stop]"
+            lappend terms current_${source}_$index
+        }
         lappend lines \
-            "meas tran current_$index avg i(vvdd) from=[number $start] to=[number $stop]" \
-            "let power_$index = -[number [dict get $corner vdd]] * current_$index" \
+            "let power_$index = -[number [dict get $corner vdd]] * ([join $terms { + }])" \
             "echo \"leak.$index.power = \$&power_$index\""
         lappend names leak.$index.power
         foreach output [dict get $model outputs] {
@@ -264,6 +278,7 @@ proc char::leakage_block {model corner tour} {
                 "echo \"leak.$index.$out = \$&level_${out}_$index\""
             lappend names leak.$index.$out
         }
+        incr index
     }
     lappend lines "destroy all"
     list $lines $names
@@ -363,7 +378,6 @@ proc char::race_lines {model corner race label} {
 
 proc char::bisection_block {model corner race} {
     variable bisections
-    variable window
     set stem [dict get $race name]
     set rd [expr {[dict get $race data_slew] / 0.6}]
     set rc [expr {[dict get $race clock_slew] / 0.6}]
@@ -427,6 +441,7 @@ proc char::bisection_block {model corner race} {
 # DECK
 
 proc char::deck {cell corner plan netlist} {
+    variable options
     set model [dict get $plan model]
     set grid [dict get $plan grid]
     set ports [ports $netlist $cell]
@@ -450,7 +465,7 @@ proc char::deck {cell corner plan netlist} {
         ".lib [file join $models cornerCAP.lib] [dict get $corner cap]" \
         ".include \"[dict get $plan netlist_path]\"" \
         ".temp [dict get $corner temp]" \
-        ".option [set [namespace current]::options]" \
+        ".option $options" \
         "" \
         "xdut [join [lmap port $ports {node $port}] { }] $cell"]
     foreach port $ports {
@@ -491,12 +506,12 @@ proc char::deck {cell corner plan netlist} {
     }
     set index 0
     foreach quiet [dict get $plan quiet] {
-        lassign [quiet_block $model $corner $index $quiet [llength $slews] slews] block found
+        lassign [quiet_block $model $corner $index $quiet [llength $slews] slews [lindex $loads 0]] block found
         lappend lines "" {*}$block
         lappend names {*}[expand $found [llength $slews]]
         incr index
     }
-    lassign [leakage_block $model $corner [dict get $plan tour]] block found
+    lassign [leakage_block $model $corner [dict get $plan tour] [lindex $loads 0]] block found
     lappend lines "" {*}$block
     lappend names {*}$found
     foreach race [dict get $plan races] {

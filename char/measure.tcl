@@ -13,7 +13,7 @@ proc char::plain_number {text} {
 proc char::read_values {text names} {
     set printed {}
     foreach line [split $text \n] {
-        if {[regexp {^([A-Za-z][\w.]*) = (.*)$} [string trimright $line] -> name value]} {
+        if {[regexp {^([A-Za-z][\w.]*) =(.*)$} [string trimright $line] -> name value]} {
             dict lappend printed $name $value
         }
     }
@@ -52,7 +52,7 @@ proc char::read_values {text names} {
 proc char::log_errors {text} {
     set found {}
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|failed!|timestep too small|simulation\(s\) aborted|no such command|unable to open|undefined parameter|could not find a valid modelname} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y|failed!|timestep too small|simulation\(s\) aborted|no such command|unable to open|undefined parameter|could not find a valid modelname} $line]} {
             lappend found [string trim $line]
         }
     }

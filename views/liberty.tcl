@@ -165,17 +165,24 @@ proc liberty::cell_lines {figures spec size} {
     set power_template power_[llength $slews]x[llength $loads]_drive$drive
     set axes [list $slews 1e9 $loads 1e12]
 
-    # latches
+    # A pin that opens a latch and moves the output either way is its clock,
+    # and its arcs are edge arcs.
     set latches {}
-    set clocks {}
+    set enables {}
     foreach output [dict get $model outputs] {
         set form [char::latch_form $model $output]
         if {$form ne {}} {
             dict set latches $output $form
-            lappend clocks {*}[dict get [char::latch_pins $model $form] clocks]
+            lappend enables {*}[dict get [char::latch_pins $model $form] enable]
         }
     }
-    set clocks [lsort -unique $clocks]
+    set clocks {}
+    foreach related [lsort -unique [lmap arc [dict get $figures arcs] {dict get $arc related}]] {
+        set mine [lmap arc [dict get $figures arcs] {expr {[dict get $arc related] eq $related ? $arc : [continue]}}]
+        if {$related in $enables && [sense $mine] eq "non_unate"} {
+            lappend clocks $related
+        }
+    }
 
     lassign $size width height
     set lines [list "  cell ($cell) \{" "    area : [number [expr {$width * $height}]];"]
@@ -215,7 +222,7 @@ proc liberty::cell_lines {figures spec size} {
         }] $output]
         foreach related [lsort -unique [lmap arc $arcs {lindex $arc 0}]] {
             set mine [lsearch -all -inline -index 0 $arcs $related]
-            lappend lines {*}[timing_groups $model $mine $related $clocks $latches $delay_template $axes]
+            lappend lines {*}[timing_groups $mine $related $clocks $delay_template $axes]
         }
         foreach related [lsort -unique [lmap arc $arcs {lindex $arc 0}]] {
             set mine [lsearch -all -inline -index 0 $arcs $related]
@@ -289,20 +296,48 @@ proc liberty::cell_lines {figures spec size} {
     }
 
     dict for {output form} $latches {
-        set enable [char::cover_text $inputs [char::cover $inputs [dict get $form enable]] liberty]
-        set data [char::cover_text $inputs [char::cover $inputs [dict get $form data]] liberty]
-        lappend lines "    latch (IQ,IQN) \{" \
-            "      data_in : \"$data\";" \
-            "      enable : \"$enable\";" \
-            "    \}"
+        lappend lines {*}[storage_lines $inputs $form]
     }
     lappend lines "  \}"
     return $lines
 }
 
+# A latch group where one pin alone enables and the data reads other pins,
+# as OpenSTA wants; a statetable otherwise, since OpenSTA finds no enable arc
+# for a data pin that also enables (the C-element's A and B).
+proc liberty::storage_lines {inputs form} {
+    set enable_cubes [char::cover $inputs [dict get $form enable]]
+    set data_cubes [char::cover $inputs [dict get $form data]]
+    set enable [char::cover_text $inputs $enable_cubes liberty]
+    set data [char::cover_text $inputs $data_cubes liberty]
+    set enable_pins [char::support $inputs [dict get $form enable]]
+    set data_pins [lsort -unique [lmap token [char::tokens $data $inputs] {
+        expr {$token in $inputs ? $token : [continue]}
+    }]]
+    set shared [lmap pin $data_pins {expr {$pin in $enable_pins ? $pin : [continue]}}]
+    if {[llength $enable_pins] == 1 && [llength $enable_cubes] == 1 && ![llength $shared]} {
+        return [list "    latch (IQ,IQN) \{" \
+            "      data_in : \"$data\";" \
+            "      enable : \"$enable\";" \
+            "    \}"]
+    }
+    set rows {}
+    foreach vector [char::all_vectors [llength $inputs]] enabled [dict get $form enable] value [dict get $form data] {
+        set levels [lmap level $vector {expr {$level ? "H" : "L"}}]
+        set next [expr {$enabled ? ($value ? "H" : "L") : "N"}]
+        lappend rows "[join $levels { }] : - : $next"
+    }
+    set lines [list "    statetable (\"[join $inputs { }]\", \"IQ\") \{" "      table : \"[lindex $rows 0], \\"]
+    foreach row [lrange $rows 1 end-1] {
+        lappend lines "               $row, \\"
+    }
+    lappend lines "               [lindex $rows end]\";" "    \}"
+    return $lines
+}
+
 # One timing group for each side state where an edge has several, so that
 # each delay is that of its own side state; one group otherwise.
-proc liberty::timing_groups {model arcs related clocks latches template axes} {
+proc liberty::timing_groups {arcs related clocks template axes} {
     set several 0
     foreach edge {rise fall} {
         if {[llength [lsearch -all -index 1 $arcs $edge]] > 1} {
@@ -318,14 +353,20 @@ proc liberty::timing_groups {model arcs related clocks latches template axes} {
         dict set groups {} $arcs
     }
 
+    set figures [lmap arc $arcs {lindex $arc 4}]
     set lines {}
     dict for {side members} $groups {
         lappend lines "      timing () \{" "        related_pin : \"$related\";"
         if {$related in $clocks} {
-            set opens [opening_edge $model $latches $related]
-            lappend lines "        timing_sense : non_unate;" "        timing_type : ${opens}_edge;"
+            set edges [lsort -unique [lmap arc $figures {dict get $arc related_edge}]]
+            if {[llength $edges] != 1} {
+                error "$related opens the latch on both edges"
+            }
+            set type [expr {$edges eq "rise" ? "rising_edge" : "falling_edge"}]
+            lappend lines "        timing_sense : non_unate;" "        timing_type : $type;"
         } else {
-            lappend lines "        timing_sense : [sense $model $members $related];" "        timing_type : combinational;"
+            lappend lines "        timing_sense : [sense [lmap member $members {lindex $member 4}]];" \
+                "        timing_type : combinational;"
         }
         if {$side ne {}} {
             lappend lines "        when : \"[char::condition $side liberty]\";"
@@ -347,44 +388,15 @@ proc liberty::timing_groups {model arcs related clocks latches template axes} {
     return $lines
 }
 
-# Positive where the output follows the related pin's edge, from the spec's
-# function at each arc's side state.
-proc liberty::sense {model members related} {
-    set found {}
-    foreach member $members {
-        lassign $member pin edge side
-        set output [lindex $member 3]
-        set wanted [expr {$edge eq "rise"}]
-        foreach level {0 1} {
-            set vector [lmap input [dict get $model inputs] {
-                expr {$input eq $related ? $level : ([dict exists $side $input] ? [dict get $side $input] : 0)}
-            }]
-            set outputs [char::decided $model $vector]
-            if {$outputs ne {} && [lindex $outputs [lsearch -exact [dict get $model outputs] $output]] == $wanted} {
-                dict set found [expr {$level == $wanted ? "positive_unate" : "negative_unate"}] 1
-            }
-        }
-    }
-    if {[dict size $found] == 1} {
-        return [lindex [dict keys $found] 0]
+# Positive where every output edge follows the related pin's edge.
+proc liberty::sense {arcs} {
+    set found [lsort -unique [lmap arc $arcs {
+        expr {[dict get $arc related_edge] eq [dict get $arc edge] ? "positive_unate" : "negative_unate"}
+    }]]
+    if {[llength $found] == 1} {
+        return $found
     }
     return non_unate
-}
-
-proc liberty::opening_edge {model latches clock} {
-    dict for {output form} $latches {
-        set inputs [dict get $model inputs]
-        set at [lsearch -exact $inputs $clock]
-        foreach vector [char::all_vectors [llength $inputs]] enable [dict get $form enable] {
-            if {$enable && [lindex $vector $at] == 1} {
-                return rising
-            }
-            if {$enable && [lindex $vector $at] == 0} {
-                return falling
-            }
-        }
-    }
-    error "$clock opens no latch"
 }
 
 proc liberty::mean_table {tables} {

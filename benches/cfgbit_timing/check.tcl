@@ -1,0 +1,189 @@
+source [file join [file dirname [file normalize [info script]]] timing.tcl]
+
+# SETTINGS
+# The check runs single writes in a deck of its own, with the characteriser's
+# tolerances and gear integration, so it shares neither the pulse train nor
+# the solver settings with the bench.
+namespace eval check {
+    variable corner tt
+    variable pin PA
+    variable node a_s
+    variable share 0.1               ;# how far past the measured value each probe lies
+    variable options {method=gear reltol=1e-4 chgtol=1e-16 trtol=1}
+    variable max_step 20e-12
+    variable close 2e-9
+    variable stop 5e-9
+}
+
+# CASES
+# Each figure at the fastest slews, once longer and once shorter by the
+# share. Longer must pass and shorter must fail. width_high is the larger of
+# the widths that write 1 and 0, so shorter must fail to write at least one.
+
+proc check::cases {measured} {
+    variable share
+    set cases {}
+    foreach figure {setup_rise setup_fall hold_rise hold_fall} {
+        set value [lindex [dict get $measured $figure] 0 0]
+        set edge [lindex [split $figure _] 1]
+        set kind [lindex [split $figure _] 0]
+        foreach side {longer shorter} {
+            set probe [expr {$value + ($side eq "longer" ? 1 : -1) * $share * abs($value)}]
+            set offset [expr {$kind eq "setup" ? -$probe : $probe}]
+            lappend cases [dict create figure $figure measured $value side $side probe $probe \
+                kind race edge $edge offset $offset expect [expr {$side eq "longer"}]]
+        }
+    }
+    set value [lindex [dict get $measured width_high] 0]
+    foreach side {longer shorter} {
+        set probe [expr {$value * (1 + ($side eq "longer" ? 1 : -1) * $share)}]
+        foreach edge {rise fall} {
+            lappend cases [dict create figure width_high measured $value side $side probe $probe \
+                kind width edge $edge width $probe expect [expr {$side eq "longer"}]]
+        }
+    }
+    return $cases
+}
+
+# One write from a settled start. A race opens PA on the old D for a
+# nanosecond; a width write first stores the old value with a wide pulse.
+proc check::sources {case vdd slew} {
+    variable close
+    set ramp [timing::ramp $slew]
+    set quick [timing::ramp 50e-12]
+    set new [expr {[dict get $case edge] eq "rise" ? $vdd : 0}]
+    set old [expr {$vdd - $new}]
+    if {[dict get $case kind] eq "race"} {
+        set move [expr {$close + [dict get $case offset] * 1e-12}]
+        set data [list 0 $old [expr {$move - $ramp / 2}] $old [expr {$move + $ramp / 2}] $new]
+        set pulse [list 0 0 [expr {$close - 1e-9 - $ramp / 2}] 0 [expr {$close - 1e-9 + $ramp / 2}] $vdd \
+            [expr {$close - $ramp / 2}] $vdd [expr {$close + $ramp / 2}] 0]
+        return [list $data $pulse [expr {$move - $ramp / 2}]]
+    }
+    set width [expr {[dict get $case width] * 1e-12}]
+    set data [list 0 $old 2e-9 $old [expr {2e-9 + $quick}] $new]
+    set start 2.5e-9
+    set pulse [list 0 0 0.5e-9 0 [expr {0.5e-9 + $quick}] $vdd 1.5e-9 $vdd [expr {1.5e-9 + $quick}] 0 \
+        $start 0 [expr {$start + $ramp}] $vdd [expr {$start + $width}] $vdd [expr {$start + $width + $ramp}] 0]
+    list $data $pulse $start
+}
+
+proc check::deck {corner netlist cases slew} {
+    variable node
+    variable options
+    variable max_step
+    variable stop
+    set vdd [dict get $corner vdd]
+    set lines [list \
+        "* dur_cfgbit_1 PA single writes against the timing bench, [dict get $corner name] corner" \
+        ".lib [file join [char::kit_root] libs.tech ngspice models cornerMOSlv.lib] [dict get $corner mos]" \
+        ".include \"$netlist\"" \
+        ".temp [dict get $corner temp]" \
+        ".option $options" \
+        "xdut [timing::ports $netlist] dur_cfgbit_1" \
+        "vvdd vdd 0 $vdd" \
+        "vvss vss 0 0" \
+        "vd d 0 pwl(0 0 1 0)" \
+        "vpa pa 0 pwl(0 0 1 0)" \
+        "vpb pb 0 0" \
+        "vpc pc 0 0" \
+        "vnrm nrm 0 0" \
+        "vre re 0 0" \
+        "cq q 0 1f" \
+        "crb rb 0 1f" \
+        ".control"]
+    set names {}
+    set index 0
+    foreach case $cases {
+        lassign [sources $case $vdd $slew] data pulse before
+        lappend lines \
+            "alter @vd\[pwl\] = \[ [lmap value $data {format %.6g $value}] \]" \
+            "alter @vpa\[pwl\] = \[ [lmap value $pulse {format %.6g $value}] \]" \
+            "tran 1e-12 [format %.6g $stop] 0 [format %.6g $max_step]" \
+            "meas tran early find v(xdut.$node) at=[format %.6g $before]" \
+            "meas tran late find v(xdut.$node) at=[format %.6g [expr {$stop - 1e-10}]]" \
+            "echo \"case.$index.before = \$&early\"" \
+            "echo \"case.$index.after = \$&late\"" \
+            "destroy all"
+        lappend names case.$index.before case.$index.after
+        incr index
+    }
+    lappend lines "quit" ".endc" ".end"
+    list [join $lines \n]\n $names
+}
+
+proc check::run {} {
+    variable corner
+    variable pin
+    set measured [dict get [timing::read_result [file join [file dirname [timing::folder]] timing.tcl]] $corner $pin]
+    set corner_data [char::corner $corner]
+    set timing::vdd [dict get $corner_data vdd]
+    set slew [lindex [dict get [char::grid $timing::cell] constraint_slews] 0]
+    set netlist [file join $timing::root build extracted $timing::cell.spice]
+    set folder [file join [timing::folder] check]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $timing::root .spiceinit] [file join $folder .spiceinit]
+
+    set cases [cases $measured]
+    lassign [deck $corner_data $netlist $cases $slew] text names
+    set chan [open [file join $folder check.sp] w]
+    puts -nonewline $chan $text
+    close $chan
+    if {[catch {exec -ignorestderr bash -c "cd [list $folder] && ngspice -b check.sp > check.log 2>&1"} message]} {
+        error "ngspice failed: $message; see [file join $folder check.log]"
+    }
+    set chan [open [file join $folder check.log] r]
+    set log [read $chan]
+    close $chan
+    set errors [char::log_errors $log]
+    if {[llength $errors]} {
+        error "ngspice reported [llength $errors] errors, first: [lindex $errors 0]"
+    }
+    set values [char::read_values $log $names]
+
+    # VERDICTS
+    puts [format "%-11s %9s %-8s %9s %5s %9s  %s" figure measured side probe D "a_s (V)" verdict]
+    set wrong 0
+    set misses {}
+    set index 0
+    foreach case $cases {
+        set new [expr {[dict get $case edge] eq "rise" ? 1 : 0}]
+        set before [dict get $values case.$index.before]
+        set after [dict get $values case.$index.after]
+        if {![timing::near $before [expr {1 - $new}]]} {
+            error "case $index: a_s was at $before V before the write, not at the old value"
+        }
+        set kept [expr {[dict get $case kind] eq "race" && [string match hold* [dict get $case figure]]}]
+        set passes [timing::near $after [expr {$kept ? 1 - $new : $new}]]
+        set text [expr {$passes ? "passes" : "fails"}]
+        if {[dict get $case figure] eq "width_high" && [dict get $case side] eq "shorter"} {
+            lappend misses [expr {!$passes}]
+            set ok 1
+        } else {
+            set ok [expr {$passes == [dict get $case expect]}]
+        }
+        if {!$ok} {
+            incr wrong
+            append text ", expected the opposite"
+        }
+        puts [format "%-11s %9.1f %-8s %9.1f %5s %9.3f  %s" [dict get $case figure] [dict get $case measured] \
+            [dict get $case side] [dict get $case probe] [dict get $case edge] $after $text]
+        incr index
+    }
+    if {1 ni $misses} {
+        puts "width_high 10% shorter still writes both values"
+        incr wrong
+    }
+    if {$wrong} {
+        error "$wrong of the checks disagree with the bench"
+    }
+    puts "every check agrees with the bench at $corner on $pin"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch check::run message]} {
+        puts stderr "cfgbit_timing check: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,20 @@
+library (missing_table) {
+  lu_table_template (delay_2x2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.1");
+    index_2 ("0.001, 0.01");
+  }
+  cell (tcase_1) {
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        cell_rise (delay_2x2) {
+          values ("0.01, 0.02", "0.03, 0.04");
+        }
+      }
+    }
+  }
+}

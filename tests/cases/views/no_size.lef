@@ -1,0 +1,6 @@
+VERSION 5.7 ;
+MACRO tinv_1
+  CLASS CORE ;
+  SITE CoreSite ;
+END tinv_1
+END LIBRARY

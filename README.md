@@ -30,12 +30,14 @@ The flow needs these on PATH, as installed on the project's machines:
 ## Use
 
 ```
-make            # build every cell under build/
+make            # build every cell, characterise it and write its views under build/
 make test       # the tcltest suite, then signoff run signoff/durable.toml
-make views      # copy the generated Magic scripts into cells/
+make views      # copy the generated scripts, Liberty and Verilog into the committed folders
 ```
 
-`make` writes only under `build/`: the generated Magic script, the GDS with the kit's flat pSD bands, Magic's LEF, and the CDL with the chosen sizing values (`build/cdl/NAME.cdl`, the schematic that sign-off compares the layout with). The committed scripts in `cells/NAME/NAME.magic.tcl` are copies made by `make views`, and sign-off checks that they equal the rebuilt ones.
+`make` writes only under `build/`: the generated Magic script, the GDS with the kit's flat pSD bands, the LEF written from that GDS, the CDL with the chosen sizing values (`build/cdl/NAME.cdl`, the schematic that sign-off compares the layout with), the netlist that `signoff extract` writes, one ngspice session per cell and corner, and the Liberty and Verilog written from those sessions. Single steps are `make cells`, `make extract`, `make char` and `make views-build`. `WORKERS` sets how many ngspice sessions run at once (one thread each).
+
+The committed views (`cells/NAME/NAME.magic.tcl`, `lib/`, `verilog/`) are copies made by `make views`, and sign-off checks that they equal the rebuilt ones.
 
 The test command is `make test`. Its tcltest runner (`tests/all.tcl`) ends with a line "N passed, N failed". A failing case that stands in `signoff/pending` is printed as a listed miss and does not fail the run.
 
