@@ -97,6 +97,7 @@ views: cells views-build
 	done
 	@mkdir -p lib
 	cp $(LIBS) lib/
+	$(TCLSH) views/datasheet.tcl
 
 template:
 	$(TCLSH) template/derive.tcl -out template/sg13g2.tcl

@@ -1,4 +1,4 @@
-* dur_pgen_2 at its block loads, and the narrowest pulse with the same edges that writes every latch
+* dur_pgen_2 at its block loads, against the narrowest pulse with the same edges that writes every latch
 
 .param supply={vdd}
 .csparam rail={supply}
@@ -47,125 +47,215 @@ xm2 d far_mode qm2 vdd vss dur_plat_1
 xm3 d far_mode qm3 vdd vss dur_plat_1
 xm4 d far_mode qm4 vdd vss dur_plat_1
 
+* Every latch starts both transients holding 1, so the generated pulse and the
+* first pulse of the train each have a 0 to write.
+.ic v(xc1.a_s)={supply} v(xc2.a_s)={supply} v(xc3.a_s)={supply} v(xc4.a_s)={supply}
+.ic v(xc5.a_s)={supply} v(xc6.a_s)={supply} v(xc7.a_s)={supply} v(xc8.a_s)={supply}
+.ic v(xc9.a_s)={supply} v(xc10.a_s)={supply} v(xc11.a_s)={supply} v(xc12.a_s)={supply}
+.ic v(xc13.a_s)={supply} v(xc14.a_s)={supply} v(xc15.a_s)={supply} v(xc16.a_s)={supply}
+.ic v(xm1.s)={supply} v(xm2.s)={supply} v(xm3.s)={supply} v(xm4.s)={supply}
+
 .control
-let step = 20p
-let count = 20
-let start_cfg = 40p
-let start_mode = 40p
-let setup = 200p
-let settle = 300p
-let extra = 300p
+let pairs = 7
+let lead = 0.62
+let share = 0.025
+let setup = 100p
+let settle = 250p
 set loads = ( cfg mode )
 set latches = ( xc1.a_s xc2.a_s xc3.a_s xc4.a_s xc5.a_s xc6.a_s xc7.a_s xc8.a_s xc9.a_s xc10.a_s xc11.a_s xc12.a_s xc13.a_s xc14.a_s xc15.a_s xc16.a_s xm1.s xm2.s xm3.s xm4.s )
 set owners = ( cfg cfg cfg cfg cfg cfg cfg cfg cfg cfg cfg cfg cfg cfg cfg cfg mode mode mode mode )
 
 * GENERATED PULSE
-tran 1p 3n 0 20p
+tran 1p 2.5n 0 20p
+set gen = $curplot
+let low = 0.2 * rail
+let high = 0.8 * rail
 let edged = 1
+let lowest = rail
 foreach load $loads
   meas tran peak_$load max v(far_$load)
-  if peak_$load lt 0.8 * rail
+  let lowest = min(lowest, peak_$load)
+  let width_$load = -1
+  let rise_$load = -1
+  let fall_$load = -1
+  if peak_$load gt high
+    meas tran width_$load trig v(far_$load) val=$&half rise=1 targ v(far_$load) val=$&half fall=1
+    meas tran rise_$load trig v(far_$load) val=$&low rise=1 targ v(far_$load) val=$&high rise=1
+    meas tran fall_$load trig v(far_$load) val=$&high fall=1 targ v(far_$load) val=$&low fall=1
+  end
+  if min(width_$load, min(rise_$load, fall_$load)) lt 0
     let edged = 0
   end
+  let slowest_$load = 0
+  let missed_$load = 0
 end
-let lowest = min(peak_cfg, peak_mode)
 let peak_pct = 100 * lowest / rail
 echo "peak_pct = $&peak_pct"
-let low_edge = 0.2 * rail
-let high_edge = 0.8 * rail
-if edged
-  foreach load $loads
-    meas tran w50_$load trig v(far_$load) val=$&half rise=1 targ v(far_$load) val=$&half fall=1
-    meas tran rise_$load trig v(far_$load) val=$&low_edge rise=1 targ v(far_$load) val=$&high_edge rise=1
-    meas tran fall_$load trig v(far_$load) val=$&high_edge fall=1 targ v(far_$load) val=$&low_edge fall=1
+
+* write delay of each latch from P at 50% to its storage node at 50%
+let n = 1
+foreach node $latches
+  set load = $owners[$&n]
+  let n = n + 1
+  let delay = -1
+  meas tran delay trig v(far_$load) val=$&half rise=1 targ v($node) val=$&half fall=1
+  if delay lt 0
+    let missed_$load = missed_$load + 1
+  else
+    let slowest_$load = max(slowest_$load, delay)
   end
 end
+let missed = missed_cfg + missed_mode
+echo "unwritten_latches = $&missed"
+
+if edged eq 0
+  echo "margin withheld: P at the far latch does not reach 80% of vdd and back"
+else
 
 * TRAIN
-* Slot 0 writes 0 with a wide pulse; slot j then writes j mod 2 with a pulse of start + (j - 1) step.
-let widest = max(start_cfg, start_mode) + (count - 1) * step
-let ramps = 0
+* Pairs of pulses write 0 then 1, each pair one step wider than the last.
+* The slowest write delay puts the threshold at 0.72 to 0.78 of it at both
+* corners, so the train starts at 0.62 of it. Where the generated pulse left
+* a latch unwritten the threshold is near the generated width instead.
+* Train pulses keep the slopes of the measured 20 to 80% edges, so the narrow
+* ones are triangles that stop short of the rail.
+let span = 0
 foreach load $loads
-  let ramp_up_$load = rise_$load / 0.6
-  let ramp_down_$load = fall_$load / 0.6
-  let ramps = max(ramps, ramp_up_$load + ramp_down_$load)
+  let step_$load = share * width_$load
+  let start_$load = lead * slowest_$load
+  if missed_$load gt 0
+    let start_$load = width_$load - 2 * step_$load
+  end
+  let up_$load = rise_$load / 0.6
+  let down_$load = fall_$load / 0.6
+  let span = max(span, up_$load / 2 + start_$load + (pairs - 1) * step_$load + down_$load / 2)
 end
-let slot = setup + widest + ramps + settle
-let first = slot + extra
-let slots = count + 1
-let dpts = 0 * vector(2 + 4 * count)
-let n = 0
-let j = 1
-while j le count
-  let at = first + (j - 1) * slot
-  let dpts[2 + 4 * (j - 1)] = at
-  let dpts[3 + 4 * (j - 1)] = (j - 1) % 2 * rail
-  let dpts[4 + 4 * (j - 1)] = at + 40p
-  let dpts[5 + 4 * (j - 1)] = j % 2 * rail
+let slot = setup + span + settle
+let cfg_start_ps = start_cfg * 1e12
+let cfg_step_ps = step_cfg * 1e12
+let mode_start_ps = start_mode * 1e12
+let mode_step_ps = step_mode * 1e12
+print cfg_start_ps cfg_step_ps mode_start_ps mode_step_ps
+let pulses = 2 * pairs
+let dpts = 0 * vector(4 * pulses - 2)
+let j = 2
+while j le pulses
+  let k = 4 * j - 6
+  let dpts[k] = (j - 1) * slot
+  let dpts[k + 1] = (j % 2) * rail
+  let dpts[k + 2] = (j - 1) * slot + 40p
+  let dpts[k + 3] = ((j + 1) % 2) * rail
   let j = j + 1
 end
-alter @vd[pwl] = dpts
 foreach load $loads
-  let w = vector(slots)
-  let w[0] = widest + extra
+  let pts = 0 * vector(8 * pulses + 2)
   let j = 1
-  while j le count
-    let w[j] = start_$load + (j - 1) * step
-    let j = j + 1
-  end
-  let up = rail / ramp_up_$load
-  let down = rail / ramp_down_$load
-  let pts = 0 * vector(2 + 8 * slots)
-  let j = 0
-  while j lt slots
-    let width = w[j]
-    let t0 = setup
-    if j gt 0
-      let t0 = first + (j - 1) * slot + setup
-    end
-    let top = min(rail, half + up * down * width / (up + down))
-    let t50 = t0 + ramp_up_$load / 2 + width
-    let t1 = t0 + top / up
-    let t2 = max(t1 + 0.1p, t50 - (top - half) / down)
-    let k = 2 + 8 * j
+  while j le pulses
+    let width = start_{$load} + floor((j - 1) / 2) * step_{$load}
+    let t0 = (j - 1) * slot + setup
+    let t50 = t0 + up_{$load} / 2 + width
+    let top = min(rail, half + rail * width / (up_{$load} + down_{$load}))
+    let t1 = t0 + top / rail * up_{$load}
+    let k = 8 * j - 6
     let pts[k] = t0
-    let pts[k + 1] = 0
     let pts[k + 2] = t1
     let pts[k + 3] = top
-    let pts[k + 4] = t2
+    let pts[k + 4] = max(t1 + 0.1p, t50 - (top - half) / rail * down_{$load})
     let pts[k + 5] = top
-    let pts[k + 6] = t50 + ramp_down_$load / 2
-    let pts[k + 7] = 0
+    let pts[k + 6] = t50 + down_{$load} / 2
     let j = j + 1
   end
-  let pts_$load = pts
+  let pts_{$load} = pts
 end
+alter @vd[pwl] = dpts
 alter @vtrain_cfg[pwl] = pts_cfg
 alter @vtrain_mode[pwl] = pts_mode
 alter rwire_cfg = 1e12
 alter rwire_mode = 1e12
 alter rtrain_cfg = 1
 alter rtrain_mode = 1
-let stop = first + count * slot
+let stop = pulses * slot
+set pulses = "$&pulses"
 set slot = "$&slot"
-set first = "$&first"
-rusage all
-tran 10p $&stop 0 20p
-rusage all
+tran 10p $&stop 0 50p
 
 * WRITES
+* For each latch and value the bound is the width of the first pulse that
+* changed the latch to that value after the last pulse that failed to.
+let narrowest_cfg = 0
+let narrowest_mode = 0
+let unset = 0
+let upsets = 0
+let unresolved = 0
 let n = 1
 foreach node $latches
   set load = $owners[$&n]
   let n = n + 1
-  let j = 0
-  while j le count
-    let at = $first + j * $slot - 50p
-    let k = length(time) * mean(time lt at)
-    let got = v($node)[k] gt half
-    echo "$node $load $&j $&got"
+  let held = v($node)[length(time) * mean(time lt setup / 2)] gt half
+  let unset = unset + 1 - held
+  let bound0 = 0
+  let bound1 = 0
+  let j = 1
+  while j le $pulses
+    let value = (j + 1) % 2
+    let got = v($node)[length(time) * mean(time lt j * $slot - 20p)] gt half
+    if held eq value
+      let upsets = upsets + (got ne value)
+    else
+      if value eq 0
+        let bound0 = (got eq 0) * (bound0 + (bound0 eq 0) * j)
+      else
+        let bound1 = (got eq 1) * (bound1 + (bound1 eq 0) * j)
+      end
+    end
+    let held = got
     let j = j + 1
   end
+  if bound0 * bound1 eq 0
+    let unresolved = unresolved + 1
+  else
+    let pair = floor((max(bound0, bound1) - 1) / 2)
+    let narrowest_$load = max(narrowest_$load, {$gen}.start_{$load} + pair * {$gen}.step_{$load})
+  end
+end
+
+* FIGURES
+let margin = 1
+let bracketed = 1
+foreach load $loads
+  let margin_$load = {$gen}.width_{$load} - narrowest_$load
+  let margin = min(margin, margin_$load)
+  let first_width = {$gen}.start_{$load}
+  let bracketed = bracketed * (narrowest_$load gt first_width)
+end
+let cfg_width_ps = {$gen}.width_cfg * 1e12
+let cfg_rise_ps = {$gen}.rise_cfg * 1e12
+let cfg_fall_ps = {$gen}.fall_cfg * 1e12
+let cfg_narrowest_ps = narrowest_cfg * 1e12
+let mode_width_ps = {$gen}.width_mode * 1e12
+let mode_rise_ps = {$gen}.rise_mode * 1e12
+let mode_fall_ps = {$gen}.fall_mode * 1e12
+let mode_narrowest_ps = narrowest_mode * 1e12
+let margin_ps = margin * 1e12
+print cfg_width_ps cfg_rise_ps cfg_fall_ps cfg_narrowest_ps
+print mode_width_ps mode_rise_ps mode_fall_ps mode_narrowest_ps
+echo "unset_latches = $&unset"
+echo "upset_latches = $&upsets"
+echo "unresolved_latches = $&unresolved"
+if unset + upsets + unresolved gt 0
+  echo "margin withheld: a latch did not start at 1, changed on a pulse that wrote its own value, or was not written both ways"
+else
+  if bracketed eq 0
+    echo "margin withheld: the first pair of the train already wrote every latch both ways"
+  else
+    let missed = {$gen}.missed
+    if missed * (margin gt 0) gt 0
+      echo "margin withheld: the generated pulse left a latch unwritten, yet the train writes it narrower"
+    else
+      echo "margin_ps = $&margin_ps"
+    end
+  end
+end
 end
 rusage totalcputime
 .endc
