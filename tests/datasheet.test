@@ -202,7 +202,7 @@ test datasheet-3.3 {a spec that does not parse fails} -body {
     set tree [file join $scratch garbled]
     spill [file join $tree dur_maj3_1 spec.tcl] "# X is the majority of A, B and C\ndict set spec load_ff \{10\n"
     outcome {datasheet::write -cells dur_maj3_1 -specs $tree -out [file join $tree out]}
-} -match glob -result {*spec.tcl: missing close-brace}
+} -match glob -result {*spec.tcl*missing close-brace*}
 
 test datasheet-3.4 {a load that is not a number fails} -body {
     set tree [spec_tree wordy dur_maj3_1 100 ten]

@@ -93,8 +93,11 @@ proc datasheet::read_library {path} {
 
 proc datasheet::cell_group {library cell path} {
     set found [libread::children $library cell $cell]
-    if {[llength $found] != 1} {
+    if {![llength $found]} {
         error "$cell is not in $path"
+    }
+    if {[llength $found] > 1} {
+        error "$cell is in $path [llength $found] times"
     }
     lindex $found 0
 }
@@ -307,7 +310,7 @@ proc datasheet::page {cell sentence spec figures provenance} {
         "" \
         "$cell is [dict get $entry kind]. [string trimright $sentence .]." \
         "" \
-        "## Against $kit_cell" \
+        "## Comparison with $kit_cell" \
         "" \
         "We compare it with $kit_cell, its nearest kit cell, at the operating point of its\
             specification: an input slew of [dict get $spec slew_ps] ps and a load of [dict get $spec load_ff] fF.\
@@ -315,19 +318,22 @@ proc datasheet::page {cell sentence spec figures provenance} {
         "" \
         "The arcs compared are:" \
         ""]
-    foreach comparison $comparisons index [lsearch -all $comparisons *] {
+    set index 0
+    foreach comparison $comparisons {
         lassign $comparison name our_pins our_output kit_pins kit_output
         set our_names [lmap corner $corners {dict get [lindex [dict get $figures $corner ours arcs] $index] name}]
         set kit_names [lmap corner $corners {dict get [lindex [dict get $figures $corner kit arcs] $index] name}]
         lappend lines "- $name: ours is [arc_phrase $our_pins $our_output $our_names],\
             and the kit's is [arc_phrase $kit_pins $kit_output $kit_names]."
+        incr index
     }
 
     lappend lines "" \
         "| Figure | [join [lmap column $columns {string totitle [join [lreverse $column] { }]}] { | }] |" \
         "|---|[string repeat ---:| [llength $columns]]"
     lappend lines [row "Area (\u00b5m\u00b2)" [lmap column $columns {number [dict get $figures {*}$column area] 2}]]
-    foreach comparison $comparisons index [lsearch -all $comparisons *] {
+    set index 0
+    foreach comparison $comparisons {
         set name [lindex $comparison 0]
         foreach {key label scale digits} {
             delay_rise "delay, rise (ps)" 1000 1
@@ -341,6 +347,7 @@ proc datasheet::page {cell sentence spec figures provenance} {
                 number [expr {[dict get [lindex [dict get $figures {*}$column arcs] $index] $key] * $scale}] $digits
             }]]
         }
+        incr index
     }
 
     set first [lindex $corners 0]

@@ -3,7 +3,7 @@
 
 dur_maj3_1 is a three-input majority gate. X is the majority of A, B and C.
 
-## Against sg13g2_mux2_1
+## Comparison with sg13g2_mux2_1
 
 We compare it with sg13g2_mux2_1, its nearest kit cell, at the operating point of its specification: an input slew of 100 ps and a load of 10 fF. Every table is interpolated at that point in each Liberty file, and rise and fall name the output edge.
 

@@ -3,7 +3,7 @@
 
 dur_plat_1 is a pulse-clocked latch. Q follows D while P is high and holds when P falls.
 
-## Against sg13g2_dlhq_1
+## Comparison with sg13g2_dlhq_1
 
 We compare it with sg13g2_dlhq_1, its nearest kit cell, at the operating point of its specification: an input slew of 50 ps and a load of 10 fF. Every table is interpolated at that point in each Liberty file, and rise and fall name the output edge.
 
