@@ -53,8 +53,10 @@ placement scripts. Findings 1, 2 and 9 come from reasoning, and findings 4, 6,
        bench, because ``signoff`` does not simulate constraints under
        ``vectors``.
      - ``signoff run --only logic`` drives dur_cfgbit_1 through the mode
-       vectors of the sign-off configuration at tt and ss. The constraints
-       stand under ``bench:cfgbit_timing``.
+       vectors of the sign-off configuration at tt and ss. ``make timing``
+       (benches/cfgbit_timing) measures the constraints on PA, PB and PC,
+       with its tests in ``tests/cfgbit_timing.test``. CI does not run it
+       yet, which stands under ``bench:cfgbit_timing``.
    * - 3
      - With the flow platform's 0.48 um Metal1 pitch a 3.78 um row is 7.875
        pitches, so a pin sees eight vertical track phases. A 0.26 um pin bar
@@ -126,8 +128,10 @@ placement scripts. Findings 1, 2 and 9 come from reasoning, and findings 4, 6,
      - serious
      - The narrowest writing pulse is found with the generated pulse's own
        measured edges, and P must reach at least 90% of vdd at the far latch.
-     - ``durable:spec:pulse_margin`` and ``durable:spec:pulse_peak``, with a
-       case at ss on the weak stand-in that must give a negative margin.
+     - ``durable:spec:pulse_margin`` and ``durable:spec:pulse_peak``
+       (benches/pulse.sp). A copy of the extracted dur_pgen_2 with the long
+       devices of its delay chain shortened from 1.05 to 0.55 um peaked at
+       61% of vdd at ss and gave a margin of -71.1 ps.
    * - 9
      - Thirty fixed-seed samples that all pass show only about 1.3 sigma. At
        a mean margin of 2 sigma a group fails 2.3% of the time, and all 30
@@ -243,7 +247,10 @@ for its part. The third review changed the fixes of findings 14 and 17.
        block), and a mode register generator drives 4 dur_plat_1. The margin
        is the least over every latch type and both data values (finding 20).
      - ``durable:spec:pulse_margin``, ``durable:spec:pulse_margin_3sigma``
-       and ``durable:spec:pulse_peak``
+       and ``durable:spec:pulse_peak`` (benches/pulse.sp), with 16 extracted
+       dur_cfgbit_1 and 50 fF and 200 ohm of wire on the configuration
+       generator, and 4 dur_plat_1 on the mode register generator. The
+       routed net replaces the lumped wire under ``block:dur_sbox``.
 
 Third review
 ------------

@@ -97,27 +97,27 @@ box 6.030um 0.320um 6.160um 3.400um
 paint poly
 box 6.540um 0.320um 6.670um 3.400um
 paint poly
-box 1.300um 0.320um 2.350um 1.410um
+box 1.200um 0.320um 2.350um 1.410um
 paint poly
-box 1.300um 1.950um 2.350um 3.400um
+box 1.200um 1.950um 2.350um 3.400um
 paint poly
-box 1.675um 1.110um 1.975um 1.410um
+box 1.625um 1.110um 1.925um 1.410um
 paint poly
-box 1.745um 1.180um 1.905um 1.340um
+box 1.695um 1.180um 1.855um 1.340um
 paint pc
-box 1.745um 1.130um 1.905um 1.390um
+box 1.695um 1.130um 1.855um 1.390um
 paint m1
-box 1.300um 1.110um 2.350um 1.410um
+box 1.200um 1.110um 2.350um 1.410um
 paint poly
-box 1.675um 1.950um 1.975um 2.250um
+box 1.625um 1.950um 1.925um 2.250um
 paint poly
-box 1.745um 2.020um 1.905um 2.180um
+box 1.695um 2.020um 1.855um 2.180um
 paint pc
-box 1.745um 1.970um 1.905um 2.230um
+box 1.695um 1.970um 1.855um 2.230um
 paint m1
-box 1.300um 1.950um 2.350um 2.250um
+box 1.200um 1.950um 2.350um 2.250um
 paint poly
-box 1.745um 1.130um 1.905um 2.230um
+box 1.695um 1.130um 1.855um 2.230um
 paint m1
 box 3.320um 0.320um 3.450um 1.410um
 paint poly
@@ -165,17 +165,17 @@ box 4.150um 1.130um 4.310um 2.230um
 paint m1
 box 0.490um 1.600um 5.060um 1.760um
 paint poly
-box 0.880um 0.570um 1.040um 0.730um
+box 0.830um 0.570um 0.990um 0.730um
 paint ndc
-box 0.880um 0.520um 1.040um 0.780um
+box 0.830um 0.520um 0.990um 0.780um
 paint m1
-box 0.880um 0.000um 1.040um 0.780um
+box 0.830um 0.000um 0.990um 0.780um
 paint m1
-box 0.880um 2.990um 1.040um 3.150um
+box 0.830um 2.990um 0.990um 3.150um
 paint pdc
-box 0.880um 2.940um 1.040um 3.200um
+box 0.830um 2.940um 0.990um 3.200um
 paint m1
-box 0.880um 2.940um 1.040um 3.780um
+box 0.830um 2.940um 0.990um 3.780um
 paint m1
 box 3.050um 0.570um 3.210um 0.730um
 paint ndc
@@ -255,7 +255,7 @@ box 3.560um 2.940um 3.720um 3.200um
 paint m1
 box 3.560um 0.520um 3.720um 3.200um
 paint m1
-box 0.220um 1.600um 1.905um 1.760um
+box 0.220um 1.600um 1.855um 1.760um
 paint m1
 box 2.460um 1.600um 3.210um 1.760um
 paint m1

@@ -11,9 +11,9 @@ dict set spec slew_ps 100
 
 # PULSE
 # Width at 50% at the far end of the wire, which has 200 ohm ahead of the
-# latches, at tt. The lower end is set by the pulse_peak row, because a
-# drive-2 output into this load reaches 90% of vdd only on pulses wider than
-# about 390 ps.
+# latches, at tt. The lower end is set by the pulse_peak row. A frame of ones
+# written into 16 dur_cfgbit_1 loads P the most, and a drive-2 output then
+# reaches 90% of vdd only on pulses wider than about 450 ps (87.4% at 431 ps).
 dict set spec pulse {width_ps {400 500} wire_ohm 200}
 
 # BOUNDS (tt, after extraction)
