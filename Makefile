@@ -7,12 +7,10 @@ CONFIG := signoff/durable.toml
 LAYOUT_SOURCES := layout/layout.tcl layout/emit.tcl layout/draw.tcl layout/psd_bands.py template/sg13g2.tcl
 LEF_SOURCES := views/lef.tcl views/gds_shapes.py
 
-.PHONY: all cells test tests signoff views template clean extract char views-build
+.PHONY: all cells test tests signoff views template clean extract char views-build timing
 
-# Cells with a generated Liberty entry and Verilog model. dur_pgen_2 and
-# dur_cfgbit_1 join when char/ reads a pulse output, a three-state output and
-# pins that move together.
-CHAR_CELLS := dur_maj3_1 dur_celem_1 dur_plat_1
+# Cells with a generated Liberty entry and Verilog model
+CHAR_CELLS := dur_maj3_1 dur_celem_1 dur_plat_1 dur_pgen_2 dur_cfgbit_1
 CORNERS := tt ss
 WORKERS ?= $(shell nproc 2> /dev/null || echo 1)
 LIBS := build/lib/durable_tt_1p20V_25C.lib build/lib/durable_ss_1p08V_125C.lib
@@ -54,10 +52,15 @@ build/char/sessions.stamp: $(foreach cell,$(CHAR_CELLS),build/extracted/$(cell).
 char: build/char/sessions.stamp
 
 # GENERATED VIEWS
-build/lib/durable_tt_1p20V_25C.lib: build/char/sessions.stamp views/liberty.tcl $(foreach cell,$(CHAR_CELLS),build/lef/$(cell).lef)
+# The setup, hold and pulse width of dur_cfgbit_1 come from the timing testbench.
+MEASURED_LIMITS := build/char/dur_cfgbit_1/timing.tcl
+LIB_SOURCES := build/char/sessions.stamp views/liberty.tcl $(MEASURED_LIMITS) \
+	$(foreach cell,$(CHAR_CELLS),build/lef/$(cell).lef)
+
+build/lib/durable_tt_1p20V_25C.lib: $(LIB_SOURCES)
 	$(TCLSH) views/liberty.tcl tt $@ $(CHAR_CELLS)
 
-build/lib/durable_ss_1p08V_125C.lib: build/char/sessions.stamp views/liberty.tcl $(foreach cell,$(CHAR_CELLS),build/lef/$(cell).lef)
+build/lib/durable_ss_1p08V_125C.lib: $(LIB_SOURCES)
 	$(TCLSH) views/liberty.tcl ss $@ $(CHAR_CELLS)
 
 build/verilog/%.v: build/lib/durable_tt_1p20V_25C.lib cells/%/spec.tcl views/verilog.tcl views/liberty_read.tcl
@@ -83,11 +86,15 @@ signoff: cells views-build
 # signoff drives dur_cfgbit_1 with vectors and so does not simulate its
 # constraints. The bench measures them on the extracted netlist and writes
 # build/char/dur_cfgbit_1/timing.tcl.
-.PHONY: timing
-timing: build/extracted/dur_cfgbit_1.spice
+build/char/dur_cfgbit_1/timing.tcl: build/extracted/dur_cfgbit_1.spice benches/cfgbit_timing/timing.tcl benches/cfgbit_timing/deck.sp char/measure.tcl char/corners.tcl .spiceinit
 	$(TCLSH) benches/cfgbit_timing/timing.tcl
 
+timing: build/char/dur_cfgbit_1/timing.tcl
+
 # COMMITTED VIEWS
+# The datasheet writer reads neither the rise-only CK to P arc of dur_pgen_2
+# nor the joint pulse arcs of dur_cfgbit_1 yet.
+DATASHEET_CELLS := dur_maj3_1 dur_celem_1 dur_plat_1
 views: cells views-build
 	@for cell in $(CELLS); do \
 		cp build/cells/$$cell/$$cell.magic.tcl cells/$$cell/$$cell.magic.tcl; \
@@ -97,7 +104,7 @@ views: cells views-build
 	done
 	@mkdir -p lib
 	cp $(LIBS) lib/
-	$(TCLSH) views/datasheet.tcl
+	$(TCLSH) views/datasheet.tcl $(DATASHEET_CELLS)
 
 template:
 	$(TCLSH) template/derive.tcl -out template/sg13g2.tcl

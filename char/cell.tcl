@@ -54,9 +54,13 @@ proc char::spec_sentence {path} {
 
 # FUNCTION
 
-# Reads "X = expression" lines (or ;-separated) into a dict output -> expression.
+# Reads "X = expression" lines (or ;-separated) into a dict name -> expression.
+# A name that is no pin is a node inside the cell, such as one copy of a
+# redundant latch, and "X = E ? F : Z" is a three-state output driving F
+# while E is true.
 proc char::parse_function {text inputs outputs} {
     set functions {}
+    set enables {}
     foreach part [split $text ";\n"] {
         if {[string trim $part] eq {}} {
             continue
@@ -64,10 +68,16 @@ proc char::parse_function {text inputs outputs} {
         if {![regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S.*?)\s*$} $part -> name body]} {
             error "function: cannot read '[string trim $part]'"
         }
-        if {$name ni $outputs} {
-            error "function: $name is not an output"
+        if {$name in $inputs} {
+            error "function: $name is an input"
         }
-        tokens $body [concat $inputs $outputs]
+        if {[regexp {^(.+?)\?(.+?):\s*Z$} $body -> enable driven]} {
+            if {$name ni $outputs} {
+                error "function: the three-state $name is not an output"
+            }
+            dict set enables $name [string trim $enable]
+            set body [string trim $driven]
+        }
         dict set functions $name $body
     }
     foreach output $outputs {
@@ -75,7 +85,15 @@ proc char::parse_function {text inputs outputs} {
             error "function: no expression for $output"
         }
     }
-    return $functions
+    set nodes [lmap name [dict keys $functions] {expr {$name in $outputs ? [continue] : $name}}]
+    set names [concat $inputs $outputs $nodes]
+    dict for {name body} $functions {
+        tokens $body $names
+    }
+    dict for {name body} $enables {
+        tokens $body $inputs
+    }
+    dict create functions $functions enables $enables nodes $nodes
 }
 
 # Splits an expression into names, operators and parentheses; anything else fails.
@@ -98,6 +116,11 @@ proc char::tokens {text names} {
 }
 
 proc char::evaluate {text levels} {
+    variable evaluated
+    set key [list $text $levels]
+    if {[info exists evaluated($key)]} {
+        return $evaluated($key)
+    }
     set words {}
     foreach token [tokens $text [dict keys $levels]] {
         if {[dict exists $levels $token]} {
@@ -106,7 +129,7 @@ proc char::evaluate {text levels} {
             lappend words $token
         }
     }
-    expr [join $words " "]
+    set evaluated($key) [expr [join $words " "]]
 }
 
 # STATE MACHINE
@@ -116,8 +139,45 @@ proc char::evaluate {text levels} {
 proc char::model {spec} {
     set inputs [dict get $spec inputs]
     set outputs [dict get $spec outputs]
-    dict create inputs $inputs outputs $outputs \
-        functions [parse_function [dict get $spec function] $inputs $outputs]
+    set parsed [parse_function [dict get $spec function] $inputs $outputs]
+    dict create inputs $inputs outputs $outputs nodes [dict get $parsed nodes] \
+        functions [dict get $parsed functions] enables [dict get $parsed enables]
+}
+
+# The inputs an output's level can depend on, through nodes and other
+# outputs, and through its enable where it is three-state.
+proc char::reads {model name} {
+    set inputs [dict get $model inputs]
+    set found {}
+    set seen {}
+    set queue [list $name]
+    while {[llength $queue]} {
+        set queue [lassign $queue next]
+        if {[dict exists $seen $next]} {
+            continue
+        }
+        dict set seen $next 1
+        set texts [list [dict get $model functions $next]]
+        if {[dict exists $model enables $next]} {
+            lappend texts [dict get $model enables $next]
+        }
+        set names [concat $inputs [stored $model]]
+        foreach text $texts {
+            foreach token [tokens $text $names] {
+                if {$token in $inputs} {
+                    dict set found $token 1
+                } elseif {$token in $names} {
+                    lappend queue $token
+                }
+            }
+        }
+    }
+    lmap pin $inputs {expr {[dict exists $found $pin] ? $pin : [continue]}}
+}
+
+# Outputs first, then nodes: a state's stored levels are in this order.
+proc char::stored {model} {
+    concat [dict get $model outputs] [dict get $model nodes]
 }
 
 proc char::levels {model vector outputs} {
@@ -125,19 +185,27 @@ proc char::levels {model vector outputs} {
     foreach name [dict get $model inputs] level $vector {
         dict set levels $name $level
     }
-    foreach name [dict get $model outputs] level $outputs {
-        dict set levels $name $level
+    foreach name [stored $model] level $outputs {
+        if {$name ne {}} {
+            dict set levels $name $level
+        }
     }
     return $levels
+}
+
+# A three-state output reads z while its enable is false.
+proc char::value_of {model name levels} {
+    if {[dict exists $model enables $name] && ![evaluate [dict get $model enables $name] $levels]} {
+        return z
+    }
+    evaluate [dict get $model functions $name] $levels
 }
 
 # The outputs that the vector leads to from the given outputs.
 proc char::settle {model vector outputs} {
     for {set round 0} {$round < 8} {incr round} {
         set levels [levels $model $vector $outputs]
-        set next [lmap name [dict get $model outputs] {
-            evaluate [dict get $model functions $name] $levels
-        }]
+        set next [lmap name [stored $model] {value_of $model $name $levels}]
         if {$next eq $outputs} {
             return $outputs
         }
@@ -161,7 +229,7 @@ proc char::all_vectors {count} {
 # Outputs that the inputs alone decide, or {} where they depend on the past.
 proc char::decided {model vector} {
     set found {}
-    foreach start [all_vectors [llength [dict get $model outputs]]] {
+    foreach start [all_vectors [llength [stored $model]]] {
         if {[catch {settle $model $vector $start} outputs]} {
             return {}
         }
@@ -226,16 +294,18 @@ proc char::step {model state pins} {
     list $vector [settle $model $vector [lindex $state 1]]
 }
 
-# The state and path from which moving the related pin makes the output's
+# The state and path from which moving the related pins makes each output's
 # edge with the side pins at their stated levels. The shortest path wins.
-proc char::arc_start {model paths related output edge side} {
+proc char::arc_start {model paths related outputs edge side} {
     set level [expr {$edge eq "rise"}]
     set best {}
     dict for {state path} $paths {
-        if {[output_level $model $state $output] == $level} {
-            continue
-        }
         set fits 1
+        foreach output $outputs {
+            if {[output_level $model $state $output] eq $level} {
+                set fits 0
+            }
+        }
         dict for {pin wanted} $side {
             if {[input_level $model $state $pin] != $wanted} {
                 set fits 0
@@ -245,17 +315,28 @@ proc char::arc_start {model paths related output edge side} {
             continue
         }
         set after [step $model $state $related]
-        if {[output_level $model $after $output] != $level} {
-            continue
+        foreach output $outputs {
+            if {[output_level $model $after $output] ne $level} {
+                set fits 0
+            }
         }
-        if {$best eq {} || [llength $path] < [llength [lindex $best 1]]} {
-            set best [list $state $path]
+        set rank [expr {[disagreeing $model $state] * 1000000 + [llength $path]}]
+        if {$fits && ($best eq {} || $rank < [lindex $best 2])} {
+            set best [list $state $path $rank]
         }
     }
     if {$best eq {}} {
-        error "no state lets $related make $output $edge with [join [lmap {pin level} $side {string cat $pin = $level}] { }]"
+        error "no state lets [join $related +] make [join $outputs +] $edge with [join [lmap {pin level} $side {string cat $pin = $level}] { }]"
     }
-    return $best
+    lrange $best 0 1
+}
+
+# Whether a state's nodes (redundant copies) hold different levels. Arcs
+# start where the copies agree if any such state fits, since a copy that
+# disagrees opens a second path through the voter and makes Q faster.
+proc char::disagreeing {model state} {
+    set nodes [lrange [lindex $state 1] [llength [dict get $model outputs]] end]
+    expr {[llength [lsort -unique $nodes]] > 1}
 }
 
 # Pairs of states between which the pin toggles with no output moving, each
@@ -277,15 +358,16 @@ proc char::quiet_pairs {model paths pin} {
     return $pairs
 }
 
-# A run of vectors from power-up through every reachable state, taking the
-# nearest unvisited state next; returns the vectors and the index of the
-# vector at which each state is first held.
+# A run of vectors from power-up through every reachable state of the pins,
+# taking the nearest unvisited one next; returns the vectors and the index of
+# the vector at which each is first held. States that differ only inside the
+# cell count as one, since nothing outside can tell them apart.
 proc char::tour {model paths} {
-    set states [dict keys $paths]
-    set first [lindex $states 0]
+    set states [lsort -unique [lmap state [dict keys $paths] {pin_state $model $state}]]
+    set first [lindex [dict keys $paths] 0]
     set vectors [dict get $paths $first]
     set visits [list [list $first [expr {[llength $vectors] - 1}]]]
-    set done [dict create $first 1]
+    set done [dict create [pin_state $model $first] 1]
     set state $first
     while {[dict size $done] < [llength $states]} {
         set route [nearest $model $state $done]
@@ -295,13 +377,17 @@ proc char::tour {model paths} {
         foreach {moved next} $route {
             lappend vectors [lindex $next 0]
             set state $next
-            if {![dict exists $done $state]} {
-                dict set done $state 1
+            if {![dict exists $done [pin_state $model $state]]} {
+                dict set done [pin_state $model $state] 1
                 lappend visits [list $state [expr {[llength $vectors] - 1}]]
             }
         }
     }
     list $vectors $visits
+}
+
+proc char::pin_state {model state} {
+    list [lindex $state 0] [lrange [lindex $state 1] 0 [expr {[llength [dict get $model outputs]] - 1}]]
 }
 
 proc char::nearest {model start done} {
@@ -315,7 +401,7 @@ proc char::nearest {model start done} {
                 continue
             }
             set route [concat [dict get $routes $state] [list $pin $next]]
-            if {![dict exists $done $next]} {
+            if {![dict exists $done [pin_state $model $next]]} {
                 return $route
             }
             dict set routes $next $route
@@ -331,6 +417,9 @@ proc char::nearest {model start done} {
 # alone decide it, with the decided value as its data. Returns {} for a
 # combinational output.
 proc char::latch_form {model output} {
+    if {[llength [dict get $model nodes]]} {
+        return [agreeing_form $model $output]
+    }
     set inputs [dict get $model inputs]
     set others [lsearch -all -inline -not -exact [dict get $model outputs] $output]
     set enable {}
@@ -352,6 +441,38 @@ proc char::latch_form {model output} {
             set stored 1
             lappend enable 0
             lappend data -
+        }
+    }
+    if {!$stored} {
+        return {}
+    }
+    dict create enable $enable data $data
+}
+
+# A cell whose nodes are redundant copies of one value, read as a single
+# latch for the case where the copies agree: enabled where the output takes
+# the same level from either agreeing start. A three-state output is read
+# as driven.
+proc char::agreeing_form {model output} {
+    set count [llength [stored $model]]
+    set enable {}
+    set data {}
+    set stored 0
+    foreach vector [all_vectors [llength [dict get $model inputs]]] {
+        set values {}
+        foreach level {0 1} {
+            set after [settle $model $vector [lrepeat $count $level]]
+            lappend values [evaluate [dict get $model functions $output] [levels $model $vector $after]]
+        }
+        if {[lindex $values 0] == [lindex $values 1]} {
+            lappend enable 1
+            lappend data [lindex $values 0]
+        } elseif {$values eq {0 1}} {
+            set stored 1
+            lappend enable 0
+            lappend data -
+        } else {
+            error "$output inverts the agreeing copies, which is no latch"
         }
     }
     if {!$stored} {

@@ -11,31 +11,79 @@ namespace eval char {
 # What one session measures, from the spec's function, arcs and constraints.
 
 proc char::plan {cell spec run_folder netlist} {
+    set relative [relative_path $netlist $run_folder]
+    if {[dict exists $spec pulse]} {
+        return [pulse_plan $cell $spec $relative]
+    }
     set model [model $spec]
     set paths [reachable $model]
     set grid [grid $cell]
 
     set arcs {}
     foreach arc [dict get $spec arcs] {
-        lassign $arc related output edge side
+        lassign $arc related outputs edge side
         if {$edge ni {rise fall}} {
             error "$cell: arc '$arc' has edge $edge, not rise or fall"
         }
-        lassign [arc_start $model $paths $related $output $edge $side] state path
-        lappend arcs [list $related $output $edge $side $state $path]
+        lassign [arc_start $model $paths $related $outputs $edge $side] state path
+        lappend arcs [list $related $outputs $edge $side $state $path]
     }
 
+    # A three-state output is disabled again from where each enable arc ends.
+    set disables {}
+    foreach arc $arcs {
+        lassign $arc related outputs edge side state path
+        set after [step $model $state $related]
+        foreach output $outputs {
+            if {[output_level $model $state $output] eq "z"} {
+                lappend disables [list $related $output [output_level $model $after $output] $after \
+                    [linsert $path end [lindex $after 0]]]
+            }
+        }
+    }
+    set floating {}
+    foreach output [dict keys [dict get $model enables]] {
+        set found [shortest $model $paths [list char::floats $output]]
+        if {$found eq {}} {
+            error "$cell: $output never floats"
+        }
+        lappend floating [list $output {*}$found]
+    }
+
+    # Quiet toggles: the shortest few of each pin, since a cell with
+    # redundant copies has dozens that differ only inside it.
     set quiet {}
     foreach pin [dict get $model inputs] {
-        foreach pair [quiet_pairs $model $paths $pin] {
+        set pairs [lsort -command [list char::by_path_length] [quiet_pairs $model $paths $pin]]
+        foreach pair [lrange $pairs 0 3] {
             lappend quiet [list $pin {*}$pair]
         }
     }
 
     set races [races $model $paths $spec $grid]
-    set relative [relative_path $netlist $run_folder]
-    dict create model $model grid $grid arcs $arcs quiet $quiet tour [tour $model $paths] \
-        races $races netlist_path $relative
+    dict create model $model grid $grid arcs $arcs disables $disables floating $floating quiet $quiet \
+        tour [tour $model $paths] races $races netlist_path $relative
+}
+
+proc char::by_path_length {one other} {
+    expr {[llength [lindex $one 1]] - [llength [lindex $other 1]]}
+}
+
+proc char::floats {output model state} {
+    expr {[output_level $model $state $output] eq "z"}
+}
+
+# A pulse generator has no static function: CK rises from rest and P pulses.
+proc char::pulse_plan {cell spec relative} {
+    set inputs [dict get $spec inputs]
+    set outputs [dict get $spec outputs]
+    set arcs [dict get $spec arcs]
+    if {[llength $inputs] != 1 || [llength $outputs] != 1 || [llength $arcs] != 1
+            || [lrange [lindex $arcs 0] 0 2] ne [list $inputs $outputs rise]} {
+        error "$cell: a pulse generator has one input, one output and one rising arc from the input"
+    }
+    set model [dict create inputs $inputs outputs $outputs nodes {} functions {} enables {}]
+    dict create model $model grid [grid $cell 1] pulse 1 netlist_path $relative
 }
 
 proc char::relative_path {path folder} {
@@ -253,45 +301,92 @@ proc char::figures {cell corner plan values} {
         library [dict get $corner library] slews $slews loads $loads \
         constraint_slews [dict get $grid constraint_slews] max_slew [dict get $grid max_slew]]
 
+    if {[dict exists $plan pulse]} {
+        return [pulse_figures $figures $model $corner $values $slews $loads]
+    }
+
     set arcs {}
     set charges {}
     set index 0
     foreach arc [dict get $plan arcs] {
-        lassign $arc related output edge side state path
+        lassign $arc related outputs edge side state path
         set target [expr {$edge eq "rise" ? $vdd : 0}]
-        set rows {delay {} slew {} energy {}}
+        set first [lindex $related 0]
+        set related_edge [expr {[input_level $model $state $first] ? "fall" : "rise"}]
+        set rows {}
         for {set n 0} {$n < $count} {incr n} {
             set load [lindex $loads [expr {$n % [llength $loads]}]]
-            set final [dict get $values arc.$index.final.$n]
-            if {abs($final - $target) > 0.02 * $vdd} {
-                error "$cell: arc $index ($related to $output $edge) ends at $final V at point $n, not settled"
-            }
-            set delay [dict get $values arc.$index.delay.$n]
-            set slew [dict get $values arc.$index.slew.$n]
-            if {$slew <= 0} {
-                error "$cell: arc $index has an output slew of $slew s at point $n"
-            }
             set energy [dict get $values arc.$index.energy.$n]
-            if {$edge eq "rise"} {
-                set energy [expr {$energy - $load * $vdd * $vdd}]
+            foreach output $outputs {
+                set out [node $output]
+                set final [dict get $values arc.$index.$out.final.$n]
+                if {abs($final - $target) > 0.02 * $vdd} {
+                    error "$cell: arc $index ([join $related +] to $output $edge) ends at $final V at point $n, not settled"
+                }
+                set slew [dict get $values arc.$index.$out.slew.$n]
+                if {$slew <= 0} {
+                    error "$cell: arc $index has an output slew of $slew s on $output at point $n"
+                }
+                dict lappend rows $output,delay [dict get $values arc.$index.$out.delay.$n]
+                dict lappend rows $output,slew $slew
+                if {$edge eq "rise"} {
+                    set energy [expr {$energy - $load * $vdd * $vdd}]
+                }
             }
-            dict lappend rows delay $delay
-            dict lappend rows slew $slew
-            dict lappend rows energy $energy
-            if {$n % [llength $loads] == 0} {
-                set direction [expr {[input_level $model $state $related] ? "fall" : "rise"}]
-                dict lappend charges $related,$direction [expr {abs([dict get $values arc.$index.charge.$n])}]
+            # Outputs that switch together share the run's energy.
+            foreach output $outputs {
+                dict lappend rows $output,energy [expr {$energy / [llength $outputs]}]
+            }
+            if {$n % [llength $loads] == 0 && [llength $related] == 1} {
+                dict lappend charges $first,$related_edge [expr {abs([dict get $values arc.$index.charge.$n])}]
             }
         }
-        set related_edge [expr {[input_level $model $state $related] ? "fall" : "rise"}]
-        set entry [dict create related $related related_edge $related_edge pin $output edge $edge side $side]
-        foreach kind {delay slew energy} {
-            dict set entry $kind [rows [dict get $rows $kind] [llength $loads]]
+        foreach output $outputs {
+            set entry [dict create related $related related_edge $related_edge pin $output edge $edge side $side \
+                enable [expr {[output_level $model $state $output] eq "z"}]]
+            foreach kind {delay slew energy} {
+                dict set entry $kind [rows [dict get $rows $output,$kind] [llength $loads]]
+            }
+            lappend arcs $entry
         }
-        lappend arcs $entry
         incr index
     }
     dict set figures arcs $arcs
+
+    set disables {}
+    set index 0
+    foreach disable [dict get $plan disables] {
+        lassign $disable related output level state path
+        set related_edge [expr {[input_level $model $state $related] ? "fall" : "rise"}]
+        set delays {}
+        set transitions {}
+        for {set n 0} {$n < [llength $slews]} {incr n} {
+            if {[dict get $values disable.$index.ratio.$n] > 0.1} {
+                error "$cell: $output still drives after $related moves (disable run $index, point $n)"
+            }
+            lappend delays [dict get $values disable.$index.delay.$n]
+            lappend transitions [dict get $values disable.$index.slew_out.$n]
+            if {$n <= 1} {
+                dict lappend charges $related,$related_edge [expr {abs([dict get $values disable.$index.charge.$n])}]
+            }
+        }
+        lappend disables [dict create related $related related_edge $related_edge pin $output from $level delay $delays slew $transitions]
+        incr index
+    }
+    dict set figures disables $disables
+
+    set floating {}
+    set index 0
+    foreach entry [dict get $plan floating] {
+        set output [lindex $entry 0]
+        foreach edge {rise fall} {
+            set charge [mean [lmap n {0 1} {expr {abs([dict get $values floating.$index.${edge}_charge.$n])}}]]
+            dict set floating $output ${edge}_capacitance [expr {$charge / $vdd}]
+        }
+        dict set floating $output capacitance [expr {([dict get $floating $output rise_capacitance] + [dict get $floating $output fall_capacitance]) / 2}]
+        incr index
+    }
+    dict set figures floating $floating
 
     set pins {}
     foreach pin [dict get $model inputs] {
@@ -303,6 +398,9 @@ proc char::figures {cell corner plan values} {
         lassign $quiet pin state path
         for {set n 0} {$n < [llength $slews]} {incr n} {
             foreach output [dict get $model outputs] {
+                if {[output_level $model $state $output] eq "z"} {
+                    continue
+                }
                 set level [expr {[output_level $model $state $output] ? $vdd : 0}]
                 set out [node $output]
                 foreach name [list top_$out bottom_$out] {
@@ -349,12 +447,17 @@ proc char::figures {cell corner plan values} {
             error "$cell: leakage state $index draws $power W"
         }
         foreach output [dict get $model outputs] {
+            if {[output_level $model $state $output] eq "z"} {
+                continue
+            }
             set level [expr {[output_level $model $state $output] ? $vdd : 0}]
             if {abs([dict get $values leak.$index.[node $output]] - $level) > 0.1 * $vdd} {
                 error "$cell: $output is not at its level in leakage state $index"
             }
         }
-        lappend leakage [dict create levels [levels $model {*}$state] power $power]
+        lappend leakage [dict create levels [dict filter [levels $model {*}$state] script {pin level} {
+            expr {$level ne "z" && $pin ni [dict get $model nodes]}
+        }] power $power]
         incr index
     }
     dict set figures leakage $leakage
@@ -376,6 +479,69 @@ proc char::figures {cell corner plan values} {
     set size [llength [dict get $grid constraint_slews]]
     dict set figures constraints [dict map {key values} $constraints {rows $values $size}]
     dict set figures pulses $pulses
+    return $figures
+}
+
+proc char::pulse_figures {figures model corner values slews loads} {
+    set cell [dict get $figures cell]
+    set vdd [dict get $corner vdd]
+    set input [lindex [dict get $model inputs] 0]
+    set output [lindex [dict get $model outputs] 0]
+    set count [expr {[llength $slews] * [llength $loads]}]
+    set rows {}
+    set charges {}
+    set falls {}
+    for {set n 0} {$n < $count} {incr n} {
+        set load [lindex $loads [expr {$n % [llength $loads]}]]
+        if {[dict get $values pulse.peak.$n] < 0.8 * $vdd} {
+            error "$cell: the pulse reaches [dict get $values pulse.peak.$n] V at point $n, short of 80% of vdd"
+        }
+        foreach name {rest after} {
+            if {[dict get $values pulse.$name.$n] > 0.1 * $vdd} {
+                error "$cell: $output is not back at rest ($name) at point $n"
+            }
+        }
+        dict lappend rows delay [dict get $values pulse.delay.$n]
+        dict lappend rows slew [dict get $values pulse.slew_out.$n]
+        dict lappend rows width [dict get $values pulse.width.$n]
+        dict lappend rows peak [dict get $values pulse.peak.$n]
+        dict lappend rows energy [expr {[dict get $values pulse.rise_energy.$n] - $load * [dict get $values pulse.peak.$n] * $vdd}]
+        if {$n % [llength $loads] == 0} {
+            foreach edge {rise fall} {
+                dict lappend charges $edge [expr {abs([dict get $values pulse.${edge}_charge.$n])}]
+            }
+            lappend falls [dict get $values pulse.fall_energy.$n]
+        }
+    }
+    set entry [dict create related $input related_edge rise pin $output edge rise side {} enable 0]
+    foreach kind {delay slew energy} {
+        dict set entry $kind [rows [dict get $rows $kind] [llength $loads]]
+    }
+    dict set figures arcs [list $entry]
+    dict set figures disables {}
+    dict set figures floating {}
+    dict set figures shape [dict create width [rows [dict get $rows width] [llength $loads]] \
+        peak [rows [dict get $rows peak] [llength $loads]]]
+    set pin [dict create rise_energy {} fall_energy $falls]
+    foreach edge {rise fall} {
+        dict set pin ${edge}_capacitance [expr {[mean [dict get $charges $edge]] / $vdd}]
+    }
+    dict set pin capacitance [expr {([dict get $pin rise_capacitance] + [dict get $pin fall_capacitance]) / 2}]
+    dict set figures pins [dict create $input $pin]
+    set leakage {}
+    foreach index {0 1} {
+        set power [dict get $values leak.$index.power]
+        if {$power <= 0} {
+            error "$cell: leakage state $index draws $power W"
+        }
+        if {[dict get $values leak.$index.[node $output]] > 0.1 * $vdd} {
+            error "$cell: $output is not low in leakage state $index"
+        }
+        lappend leakage [dict create levels [dict create $input $index] power $power]
+    }
+    dict set figures leakage $leakage
+    dict set figures constraints {}
+    dict set figures pulses {}
     return $figures
 }
 

@@ -40,9 +40,18 @@ namespace eval char {
     variable constraint_points {0 1 2}
 }
 
-proc char::grid {cell} {
+# A pulse generator's loads stop at the kit's fourth (129.6 fF at drive 2).
+# Its pulse must still complete, and past that load it no longer reaches 80%
+# of vdd (90% at 129.6 fF and 66% at 216 fF, at tt and ss alike). Its block
+# load is about 110 fF.
+namespace eval char {
+    variable pulse_load_points {0 1 2 3}
+}
+
+proc char::grid {cell {pulse 0}} {
     variable table_points
     variable constraint_points
+    variable pulse_load_points
     set path [file join [kit_root] libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
     set library [libread::read_file $path]
 
@@ -62,7 +71,7 @@ proc char::grid {cell} {
     set drive [drive $cell]
     dict create \
         slews [lmap at $table_points {expr {[lindex $slews $at] * 1e-9}}] \
-        loads [lmap at $table_points {expr {[lindex $loads $at] * $drive * 1e-12}}] \
+        loads [lmap at [expr {$pulse ? $pulse_load_points : $table_points}] {expr {[lindex $loads $at] * $drive * 1e-12}}] \
         constraint_slews [lmap at $constraint_points {expr {[lindex $constraint_slews $at] * 1e-9}}] \
         max_slew [expr {[lindex $slews end] * 1e-9}]
 }

@@ -9,7 +9,7 @@ namespace eval char {
     variable quick_slew 50e-12  ;# edges that only lead up to a measurement
     variable spacing 2e-9       ;# between the vectors of a path
     variable settle_floor 1e-9  ;# after an input edge, before any load
-    variable settle_per_farad 4e4  ;# 40 kohm: several time constants of a drive-1 output at ss
+    variable settle_per_farad 1e5  ;# 100 kohm: several time constants of the weakest output (RB of dur_cfgbit_1) at ss
     variable window 2e-9        ;# after a constraint run's last edge, as long as signoff waits
     variable bisections 12
     variable dwell 2e-4         ;# leakage: time held in each state
@@ -106,20 +106,23 @@ proc char::run_lines {} {
 # ARCS
 # Delay, output slew, supply energy and the related pin's charge on the
 # 5 by 5 grid. Energy is the supply's charge times vdd less the standing
-# current over the window, so leakage is taken out here.
+# current over the window, so leakage is taken out here. Related pins that
+# move together share one edge, and outputs that switch together are loaded
+# and measured in the same run. Other outputs carry the lightest load. A
+# three-state output that starts floating is first pulled to the other rail,
+# and the pull lets go before the edge.
 
-proc char::arc_block {model corner index arc count loads_name slews_name} {
+proc char::arc_block {model corner index arc count loads_name slews_name light} {
     variable settle_floor
     variable settle_per_farad
-    lassign $arc related output edge side state path
+    lassign $arc related outputs edge side state path
     set vdd [dict get $corner vdd]
-    set out [node $output]
-    set in [node $related]
-    set before [input_level $model $state $related]
+    set first [lindex $related 0]
+    set before [input_level $model $state $first]
     set side_text [join [lmap {pin level} $side {string cat $pin = $level}] " "]
 
-    set lines [list "* ARC $index: $related [expr {$before ? "falls" : "rises"}], $output [expr {$edge eq "rise" ? "rises" : "falls"}] ($side_text)"]
-    lappend lines {*}[static_sources $model $corner $path [list $related]]
+    set lines [list "* ARC $index: [join $related +] [expr {$before ? "falls" : "rises"}], [join $outputs +] [expr {$edge eq "rise" ? "rises" : "falls"}] ($side_text)"]
+    lappend lines {*}[static_sources $model $corner $path $related]
     lappend lines "foreach n [indices $count]"
     lappend lines \
         "  let slew = ${slews_name}\[\$n\]" \
@@ -129,29 +132,254 @@ proc char::arc_block {model corner index arc count loads_name slews_name} {
         "  let t1 = t0 + ramp" \
         "  let te = t0 + ramp / 2" \
         "  let tw = t0 - 1e-11" \
-        "  let tend = t1 + [number $settle_floor] + [number $settle_per_farad] * load" \
-        "  alter cload_$out = \$&load" \
-        "  alter @v$in\[pwl\] = \[ [path_points $model $corner $path $related] \$&t0 [volts $corner $before] \$&t1 [volts $corner [expr {1 - $before}]] \]"
-    lappend lines {*}[lmap line [run_lines] {string cat "  " $line}]
-    foreach {name share} {mid 0.5 low 0.2 high 0.8} {
-        lappend lines "  meas tran cross_$name when v($out)=[number [expr {$share * $vdd}]] $edge=1 td=\$&tw"
+        "  let tend = t1 + [number $settle_floor] + [number $settle_per_farad] * load"
+    foreach output [dict get $model outputs] {
+        if {$output in $outputs} {
+            lappend lines "  alter cload_[node $output] = \$&load"
+        } else {
+            lappend lines "  alter cload_[node $output] = [number $light]"
+        }
     }
+    foreach pin $related {
+        lappend lines "  alter @v[node $pin]\[pwl\] = \[ [path_points $model $corner $path $pin] \$&t0 [volts $corner $before] \$&t1 [volts $corner [expr {1 - $before}]] \]"
+    }
+    set pulled {}
+    foreach output $outputs {
+        if {[output_level $model $state $output] eq "z"} {
+            set out [node $output]
+            lappend pulled $out
+            lappend lines \
+                "  let p0 = t0 - 3e-11" \
+                "  let p1 = t0 - 2e-11" \
+                "  alter @vpull_$out\[pwl\] = \[ 0 [volts $corner [expr {$edge ne "rise"}]] 1 [volts $corner [expr {$edge ne "rise"}]] \]" \
+                "  alter @vpullon_$out\[pwl\] = \[ 0 1 \$&p0 1 \$&p1 0 \]"
+        }
+    }
+    lappend lines {*}[lmap line [run_lines] {string cat "  " $line}]
+    set in [node $first]
     lappend lines \
         "  meas tran supply integ i(vvdd) from=\$&tw to=\$&tend" \
         "  meas tran standing find i(vvdd) at=\$&tlast" \
         "  meas tran input integ i(v$in) from=\$&tw to=\$&tend" \
         "  meas tran input_standing find i(v$in) at=\$&tlast" \
-        "  meas tran final find v($out) at=\$&tlast" \
-        "  let delay = cross_mid - te" \
-        "  let slew_out = abs(cross_high - cross_low)" \
         "  let energy = -[number $vdd] * (supply - standing * (tend - tw))" \
         "  let charge = -(input - input_standing * (tend - tw))"
     set names {}
-    foreach {name vector} {delay delay slew slew_out energy energy charge charge final final} {
+    foreach {name vector} {energy energy charge charge} {
         lappend lines "  echo \"arc.$index.$name.\$n = \$&$vector\""
         lappend names arc.$index.$name
     }
+    foreach output $outputs {
+        set out [node $output]
+        foreach {name share} {mid 0.5 low 0.2 high 0.8} {
+            lappend lines "  meas tran ${out}_$name when v($out)=[number [expr {$share * $vdd}]] $edge=1 td=\$&tw"
+        }
+        lappend lines \
+            "  meas tran ${out}_final find v($out) at=\$&tlast" \
+            "  let ${out}_delay = ${out}_mid - te" \
+            "  let ${out}_slew = abs(${out}_high - ${out}_low)"
+        foreach name {delay slew final} {
+            lappend lines "  echo \"arc.$index.$out.$name.\$n = \$&${out}_$name\""
+            lappend names arc.$index.$out.$name
+        }
+    }
+    foreach out $pulled {
+        lappend lines "  alter @vpullon_$out\[pwl\] = \[ 0 0 1 0 \]"
+    }
     lappend lines "  destroy all" "end"
+    list $lines $names
+}
+
+# THREE-STATE OUTPUTS
+# A disable is timed by the output's current into a source held at mid
+# rail, with the library's thresholds applied to that current: the delay
+# runs from the related pin's 50% crossing to the current's, and the
+# transition from 80% to 20% of its standing value. The load does not enter,
+# so the tables have one axis, the slew.
+
+proc char::disable_block {model corner index disable slews_name count} {
+    variable settle_floor
+    lassign $disable related output level state path
+    set vdd [dict get $corner vdd]
+    set out [node $output]
+    set in [node $related]
+    set before [input_level $model $state $related]
+    set lines [list "* DISABLE $index: $related [expr {$before ? "falls" : "rises"}], $output floats from $level"]
+    lappend lines {*}[static_sources $model $corner $path [list $related]]
+    lappend lines \
+        "alter @vpull_$out\[pwl\] = \[ 0 [number [expr {$vdd / 2}]] 1 [number [expr {$vdd / 2}]] \]" \
+        "alter @vpullon_$out\[pwl\] = \[ 0 1 1 1 \]" \
+        "foreach n [indices $count]" \
+        "  let slew = ${slews_name}\[\$n\]" \
+        "  let ramp = slew / 0.6" \
+        "  let t0 = [number [path_end $path]]" \
+        "  let t1 = t0 + ramp" \
+        "  let te = t0 + ramp / 2" \
+        "  let tw = t0 - 1e-11" \
+        "  let tend = t1 + [number $settle_floor]" \
+        "  alter @v$in\[pwl\] = \[ [path_points $model $corner $path $related] \$&t0 [volts $corner $before] \$&t1 [volts $corner [expr {1 - $before}]] \]"
+    lappend lines {*}[lmap line [run_lines] {string cat "  " $line}]
+    lappend lines \
+        "  meas tran driven find i(vpull_$out) at=\$&tw"
+    foreach {name share} {half 0.5 upper 0.8 lower 0.2} {
+        lappend lines \
+            "  let level_$name = driven * $share" \
+            "  meas tran $name when i(vpull_$out)=\$&level_$name cross=1 td=\$&tw"
+    }
+    lappend lines \
+        "  meas tran rest find i(vpull_$out) at=\$&tlast" \
+        "  let delay = half - te" \
+        "  let slew_out = abs(lower - upper)" \
+        "  let ratio = abs(rest / driven)" \
+        "  meas tran input integ i(v$in) from=\$&tw to=\$&tend" \
+        "  meas tran input_standing find i(v$in) at=\$&tlast" \
+        "  let charge = -(input - input_standing * (tend - tw))"
+    set names {}
+    foreach name {delay slew_out ratio driven charge} {
+        lappend lines "  echo \"disable.$index.$name.\$n = \$&$name\""
+        lappend names disable.$index.$name
+    }
+    lappend lines "  destroy all" "end" \
+        "alter @vpullon_$out\[pwl\] = \[ 0 0 1 0 \]"
+    list $lines $names
+}
+
+# A floating output's capacitance: it is driven from outside through the
+# pull, up and down, while its own driver is off.
+proc char::floating_block {model corner index floating count slews_name} {
+    variable settle_floor
+    lassign $floating output state path
+    set vdd [dict get $corner vdd]
+    set out [node $output]
+    set lines [list "* FLOATING $index: $output driven from outside"]
+    lappend lines {*}[static_sources $model $corner $path {}]
+    lappend lines \
+        "alter cload_$out = 0" \
+        "alter @vpullon_$out\[pwl\] = \[ 0 1 1 1 \]" \
+        "foreach n [indices $count]" \
+        "  let slew = ${slews_name}\[\$n\]" \
+        "  let ramp = slew / 0.6" \
+        "  let r0 = [number [path_end $path]]" \
+        "  let r1 = r0 + ramp" \
+        "  let f0 = r1 + [number [expr {2 * $settle_floor}]]" \
+        "  let f1 = f0 + ramp" \
+        "  let tw = r0 - 1e-11" \
+        "  let tf = f0 - 1e-11" \
+        "  let tfirst = tf - 1e-12" \
+        "  let tend = f1 + [number [expr {2 * $settle_floor}]]" \
+        "  alter @vpull_$out\[pwl\] = \[ 0 0 \$&r0 0 \$&r1 [number $vdd] \$&f0 [number $vdd] \$&f1 0 \]"
+    lappend lines {*}[lmap line [run_lines] {string cat "  " $line}]
+    lappend lines \
+        "  meas tran rise_input integ i(vpull_$out) from=\$&tw to=\$&tf" \
+        "  meas tran rise_standing find i(vpull_$out) at=\$&tfirst" \
+        "  meas tran fall_input integ i(vpull_$out) from=\$&tf to=\$&tend" \
+        "  meas tran fall_standing find i(vpull_$out) at=\$&tlast" \
+        "  let rise_charge = -(rise_input - rise_standing * (tf - tw))" \
+        "  let fall_charge = -(fall_input - fall_standing * (tend - tf))"
+    set names {}
+    foreach name {rise_charge fall_charge} {
+        lappend lines "  echo \"floating.$index.$name.\$n = \$&$name\""
+        lappend names floating.$index.$name
+    }
+    lappend lines "  destroy all" "end" \
+        "alter @vpullon_$out\[pwl\] = \[ 0 0 1 0 \]" \
+        "alter @vpull_$out\[pwl\] = \[ 0 0 1 0 \]" \
+        "alter cload_$out = 1e-15"
+    list $lines $names
+}
+
+# PULSES
+# CK rises from rest and P pulses by itself; CK falls once P has ended.
+# The rise takes the whole pulse's energy, less what the supply gives the
+# load (its capacitance times the peak times vdd, since a heavy load stops
+# short of vdd). The peak and the width at 50% are kept, and a pulse that
+# stays short of 80% of vdd fails the reading.
+
+proc char::pulse_block {model corner count loads_name slews_name} {
+    variable settle_floor
+    variable settle_per_farad
+    set vdd [dict get $corner vdd]
+    set in [node [lindex [dict get $model inputs] 0]]
+    set out [node [lindex [dict get $model outputs] 0]]
+    set lines [list "* PULSE: $in rises, $out pulses, then $in falls"]
+    lappend lines "foreach n [indices $count]" \
+        "  let slew = ${slews_name}\[\$n\]" \
+        "  let load = ${loads_name}\[\$n\]" \
+        "  let ramp = slew / 0.6" \
+        "  let t0 = 1e-10" \
+        "  let t1 = t0 + ramp" \
+        "  let te = t0 + ramp / 2" \
+        "  let tw = t0 - 1e-11" \
+        "  let f0 = t1 + [number [expr {2 * $settle_floor}]] + [number $settle_per_farad] * load" \
+        "  let f1 = f0 + ramp" \
+        "  let tf = f0 - 1e-11" \
+        "  let tfirst = tf - 1e-12" \
+        "  let tend = f1 + [number $settle_floor]" \
+        "  alter cload_$out = \$&load" \
+        "  alter @v$in\[pwl\] = \[ 0 0 \$&t0 0 \$&t1 [number $vdd] \$&f0 [number $vdd] \$&f1 0 \]"
+    lappend lines {*}[lmap line [run_lines] {string cat "  " $line}]
+    foreach {name share edge} {mid 0.5 rise low 0.2 rise high 0.8 rise end 0.5 fall} {
+        lappend lines "  meas tran cross_$name when v($out)=[number [expr {$share * $vdd}]] $edge=1 td=\$&tw"
+    }
+    lappend lines \
+        "  meas tran peak max v($out) from=\$&tw to=\$&tf" \
+        "  meas tran rest find v($out) at=\$&tfirst" \
+        "  meas tran after max v($out) from=\$&tf to=\$&tend" \
+        "  meas tran rise_supply integ i(vvdd) from=\$&tw to=\$&tf" \
+        "  meas tran rise_standing find i(vvdd) at=\$&tfirst" \
+        "  meas tran fall_supply integ i(vvdd) from=\$&tf to=\$&tend" \
+        "  meas tran fall_standing find i(vvdd) at=\$&tlast" \
+        "  meas tran rise_input integ i(v$in) from=\$&tw to=\$&tf" \
+        "  meas tran rise_input_standing find i(v$in) at=\$&tfirst" \
+        "  meas tran fall_input integ i(v$in) from=\$&tf to=\$&tend" \
+        "  meas tran fall_input_standing find i(v$in) at=\$&tlast" \
+        "  let delay = cross_mid - te" \
+        "  let slew_out = abs(cross_high - cross_low)" \
+        "  let width = cross_end - cross_mid" \
+        "  let rise_energy = -[number $vdd] * (rise_supply - rise_standing * (tf - tw))" \
+        "  let fall_energy = -[number $vdd] * (fall_supply - fall_standing * (tend - tf))" \
+        "  let rise_charge = -(rise_input - rise_input_standing * (tf - tw))" \
+        "  let fall_charge = -(fall_input - fall_input_standing * (tend - tf))"
+    set names {}
+    foreach name {delay slew_out width peak rest after rise_energy fall_energy rise_charge fall_charge} {
+        lappend lines "  echo \"pulse.$name.\$n = \$&$name\""
+        lappend names pulse.$name
+    }
+    lappend lines "  destroy all" "end"
+    list $lines $names
+}
+
+# CK held low, then high, for the leakage of each.
+proc char::pulse_leakage_block {model corner load} {
+    variable dwell
+    variable quick_slew
+    set vdd [dict get $corner vdd]
+    set in [node [lindex [dict get $model inputs] 0]]
+    set out [node [lindex [dict get $model outputs] 0]]
+    set ramp [expr {$quick_slew / 0.6}]
+    set lines [list "* LEAKAGE: $in low, then high" \
+        "alter cload_$out = [number $load]" \
+        "alter @v$in\[pwl\] = \[ 0 0 [number [expr {$dwell - $ramp / 2}]] 0 [number [expr {$dwell + $ramp / 2}]] [number $vdd] \]" \
+        "tran 1e-11 [number [expr {2 * $dwell}]] 0 [number [expr {$dwell / 20}]]" \
+        "let transients = transients + 1"]
+    set names {}
+    foreach index {0 1} {
+        set start [expr {($index + 0.75) * $dwell}]
+        set stop [expr {($index + 1) * $dwell - $ramp}]
+        set terms [list current_vvdd_$index]
+        lappend lines "meas tran current_vvdd_$index avg i(vvdd) from=[number $start] to=[number $stop]"
+        if {$index} {
+            lappend lines "meas tran current_v${in}_$index avg i(v$in) from=[number $start] to=[number $stop]"
+            lappend terms current_v${in}_$index
+        }
+        lappend lines \
+            "let power_$index = -[number $vdd] * ([join $terms { + }])" \
+            "echo \"leak.$index.power = \$&power_$index\"" \
+            "meas tran level_${out}_$index find v($out) at=[number $stop]" \
+            "echo \"leak.$index.$out = \$&level_${out}_$index\""
+        lappend names leak.$index.power leak.$index.$out
+    }
+    lappend lines "destroy all"
     list $lines $names
 }
 
@@ -480,6 +708,16 @@ proc char::deck {cell corner plan netlist} {
     foreach pin [dict get $model outputs] {
         lappend lines "cload_[node $pin] [node $pin] 0 1e-15"
     }
+    foreach pin [dict keys [dict get $model enables]] {
+        set out [node $pin]
+        lappend lines \
+            "spull_$out $out pull_$out pullon_$out 0 pull" \
+            "vpull_$out pull_$out 0 pwl(0 0 1 0)" \
+            "vpullon_$out pullon_$out 0 pwl(0 0 1 0)"
+    }
+    if {[dict size [dict get $model enables]]} {
+        lappend lines ".model pull sw(vt=0.5 vh=0.1 ron=100 roff=1e15)"
+    }
 
     set slews [dict get $grid slews]
     set loads [dict get $grid loads]
@@ -497,11 +735,36 @@ proc char::deck {cell corner plan netlist} {
         "compose slews values [lmap slew $slews {number $slew}]"
 
     set names {}
-    set index 0
-    foreach arc [dict get $plan arcs] {
-        lassign [arc_block $model $corner $index $arc [llength $table_slews] table_loads table_slews] block found
+    if {[dict exists $plan pulse]} {
+        lassign [pulse_block $model $corner [llength $table_slews] table_loads table_slews] block found
         lappend lines "" {*}$block
         lappend names {*}[expand $found [llength $table_slews]]
+        lassign [pulse_leakage_block $model $corner [lindex $loads 0]] block found
+        lappend lines "" {*}$block
+        lappend names {*}$found
+        lappend lines "" "echo \"session.transients = \$&transients\"" "quit" ".endc" ".end"
+        lappend names session.transients
+        return [list [join $lines \n]\n $names]
+    }
+    set index 0
+    foreach arc [dict get $plan arcs] {
+        lassign [arc_block $model $corner $index $arc [llength $table_slews] table_loads table_slews [lindex $loads 0]] block found
+        lappend lines "" {*}$block
+        lappend names {*}[expand $found [llength $table_slews]]
+        incr index
+    }
+    set index 0
+    foreach disable [dict get $plan disables] {
+        lassign [disable_block $model $corner $index $disable slews [llength $slews]] block found
+        lappend lines "" {*}$block
+        lappend names {*}[expand $found [llength $slews]]
+        incr index
+    }
+    set index 0
+    foreach floating [dict get $plan floating] {
+        lassign [floating_block $model $corner $index $floating 2 slews] block found
+        lappend lines "" {*}$block
+        lappend names {*}[expand $found 2]
         incr index
     }
     set index 0

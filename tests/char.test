@@ -170,6 +170,54 @@ test char-2.10 {the leakage tour visits every reachable state once} -body {
         [expr {[lsort [lmap visit $visits {lindex $visit 0}]] eq [lsort [dict keys $paths]]}]
 } -result {6 6 1}
 
+test char-2.11 {names that are no pin are nodes, and a three-state output floats while its enable is false} -body {
+    set model [char::model {function {S = (P & D) | (!P & S); Y = E ? S : Z} inputs {D P E} outputs {Y}}]
+    list [dict get $model nodes] [char::settle $model {1 1 0} {0 0}] [char::settle $model {1 1 1} {0 0}]
+} -result {S {z 1} {1 1}}
+
+test char-2.12 {a three-state form names only inputs in its enable} -body {
+    outcome {char::model {function {S = (P & D) | (!P & S); Y = S ? D : Z} inputs {D P} outputs {Y}}}
+} -match glob -result {*names S, which is no pin*}
+
+# Three latch copies behind a voter, and copy A alone while N is high.
+proc copies_model {} {
+    char::model {function {
+        a = (PA & D) | (!PA & a)
+        b = (PB & D) | (!PB & b)
+        c = (PC & D) | (!PC & c)
+        Q = (N & a) | (!N & ((a & b) | (a & c) | (b & c)))
+    } inputs {D PA PB PC N} outputs {Q}}
+}
+
+test char-2.13 {agreeing copies read as one latch: A alone with N high, two pulses of three otherwise} -body {
+    set model [copies_model]
+    set form [char::latch_form $model Q]
+    set inputs [dict get $model inputs]
+    list [char::cover_text $inputs [char::cover $inputs [dict get $form enable]] liberty] \
+        [char::cover_text $inputs [char::cover $inputs [dict get $form data]] liberty]
+} -result {(PA&PB)|(PA&PC)|(PA&N)|(PB&PC&!N) D}
+
+test char-2.14 {an arc starts where the copies agree, although a shorter path leaves them apart} -body {
+    set model [copies_model]
+    lassign [char::arc_start $model [char::reachable $model] PA Q fall {D 0 PB 0 PC 0 N 1}] state path
+    lindex $state 1
+} -result {1 1 1 1}
+
+test char-2.15 {pulses that move together make one arc} -body {
+    set model [copies_model]
+    lassign [char::arc_start $model [char::reachable $model] {PA PB PC} Q rise {D 1 N 0}] state path
+    list [lindex $state 0] [lindex [char::step $model $state {PA PB PC}] 1]
+} -result {{1 0 0 0 0} {1 1 1 1}}
+
+test char-2.16 {the leakage tour visits each state of the pins once, whatever the copies hold} -body {
+    set model [copies_model]
+    set paths [char::reachable $model]
+    lassign [char::tour $model $paths] vectors visits
+    set pins [lmap visit $visits {char::pin_state $model [lindex $visit 0]}]
+    set every [lsort -unique [lmap state [dict keys $paths] {char::pin_state $model $state}]]
+    list [expr {[dict size $paths] > [llength $visits]}] [llength [lsort -unique $pins]] [expr {[lsort $pins] eq $every}]
+} -result {1 48 1}
+
 # GRID
 
 test char-3.1 {the grid takes the kit's slews from 18.6 ps to 2.507 ns, and loads grow with drive} -body {
@@ -180,6 +228,11 @@ test char-3.1 {the grid takes the kit's slews from 18.6 ps to 2.507 ns, and load
         [format %.4g [lindex [dict get $one loads] end]] [format %.4g [lindex [dict get $two loads] end]] \
         [dict get $one constraint_slews]
 } -result {1.86e-11 2.5074000000000003e-9 5 5 3e-13 6e-13 {1.86e-11 5.163600000000001e-10 1.2629999999999999e-9}}
+
+test char-3.1.1 {a pulse generator's loads stop at 129.6 fF, where its pulse still completes} -body {
+    set pulse [char::grid dur_pgen_2 1]
+    list [llength [dict get $pulse loads]] [format %.4g [lindex [dict get $pulse loads] end]]
+} -result {4 1.296e-13}
 
 test char-3.2 {a name without a drive fails} -body {
     outcome {char::drive dur_maj3}
@@ -232,6 +285,39 @@ test char-4.7 {ngspice's own end must agree with the replay} -body {
 test char-4.8 {a pulse keeps the wider of the two written values, in either order} -body {
     list [char::widest [char::widest {} 1 80e-12] 1 60e-12] [char::widest [char::widest {} 1 60e-12] 1 80e-12]
 } -result {{{} 8e-11} {{} 8e-11}}
+
+# PULSE READING
+# A canned pulse session on a one-slew, one-load grid, with overrides.
+proc pulse_values {overrides} {
+    set values {pulse.delay.0 1e-10 pulse.slew_out.0 5e-11 pulse.width.0 4.5e-10 pulse.peak.0 1.2
+        pulse.rest.0 0.0 pulse.after.0 0.0 pulse.rise_energy.0 2e-14 pulse.fall_energy.0 1e-15
+        pulse.rise_charge.0 -4e-15 pulse.fall_charge.0 4e-15
+        leak.0.power 4e-10 leak.0.p 0.0 leak.1.power 3e-10 leak.1.p 0.0}
+    dict merge $values $overrides
+}
+
+proc pulse_reading {overrides} {
+    set model {inputs CK outputs P nodes {} functions {} enables {}}
+    outcome {char::pulse_figures {cell tpgen_2} $model {vdd 1.2} [pulse_values $overrides] {1e-10} {1e-14}}
+}
+
+test char-5.1 {a pulse just over 80% of vdd is read, with the load's charge at its peak taken out} -body {
+    set figures [char::pulse_figures {cell tpgen_2} {inputs CK outputs P nodes {} functions {} enables {}} \
+        {vdd 1.2} [pulse_values {pulse.peak.0 0.97}] {1e-10} {1e-14}]
+    format %.4g [lindex [dict get [lindex [dict get $figures arcs] 0] energy] 0 0]
+} -result 8.36e-15
+
+test char-5.2 {a pulse just short of 80% of vdd fails} -body {
+    pulse_reading {pulse.peak.0 0.95}
+} -match glob -result {*short of 80% of vdd*}
+
+test char-5.3 {an output not back at rest before the input falls fails} -body {
+    pulse_reading {pulse.rest.0 0.13}
+} -match glob -result {*not back at rest*}
+
+test char-5.4 {a missing pulse value fails the session's reading, never read as zero} -body {
+    outcome {char::read_values "pulse.delay.0 = \n" {pulse.delay.0}}
+} -match glob -result {*pulse.delay.0 has no value*}
 
 # SESSION
 # An inverter with 300 fF: on a rising output the supply gives the load's

@@ -195,8 +195,8 @@ test datasheet-3.1 {a missing Liberty file fails} -body {
 } -match glob -result {*none.lib: Liberty file not found}
 
 test datasheet-3.2 {a cell absent from the Liberty fails} -body {
-    outcome {datasheet::write -cells {dur_maj3_1 dur_pgen_2} -out [file join $scratch absent]}
-} -result {dur_pgen_2 is not in lib/durable_tt_1p20V_25C.lib}
+    outcome {datasheet::write -cells {dur_maj3_1 dur_rmux2_1} -out [file join $scratch absent]}
+} -result {dur_rmux2_1 is not in lib/durable_tt_1p20V_25C.lib}
 
 test datasheet-3.3 {a spec that does not parse fails} -body {
     set tree [file join $scratch garbled]

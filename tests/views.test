@@ -81,6 +81,9 @@ proc specify_lines {text} {
         if {[regexp {^\s*(?:if \((.*)\) )?\((?:posedge |negedge )?(\w+) => \(?(\w+)[^)]*\)+ = \(([-\d.]+), ([-\d.]+)\);} \
                 $line -> when related output rise fall]} {
             lappend found [list path $related $output $when $rise $fall]
+        } elseif {[regexp {^\s*\((\w+) => (\w+)\) = \(([-\d.]+), ([-\d.]+), ([-\d.]+), ([-\d.]+), ([-\d.]+), ([-\d.]+)\);} \
+                $line -> related output up down from_low up_again from_high down_again]} {
+            lappend found [list three_state $related $output {} $up $down $from_low $up_again $from_high $down_again]
         } elseif {[regexp {^\s*\$setuphold\((posedge|negedge) (\w+), (posedge|negedge) (\w+), ([-\d.]+), ([-\d.]+)\);} \
                 $line -> clock_edge clock data_edge data setup hold]} {
             lappend found [list check $clock $data $data_edge $setup $hold]
@@ -132,10 +135,17 @@ test views-1.8 {an unbalanced file fails} -body {
 
 # VERILOG
 
-test views-2.1 {a missing delay table fails} -body {
+test views-2.1 {a timing group without a delay table fails} -body {
     set library [libread::read_file [case missing_table.lib]]
     outcome {verilog::paths $library [libread::child $library cell tcase_1] Y 0.1 0.01}
-} -match glob -result {*has no cell_fall*}
+} -match glob -result {*has no delay table*}
+
+test views-2.1.1 {a rising arc alone (a pulse) gives its delay to both edges} -body {
+    set library [libread::read_file [case small.lib]]
+    set cell [libread::child $library cell tcase_1]
+    lassign [lindex [verilog::paths $library $cell Y 0.1 0.01] 0] related when type rise fall
+    verilog::delays $rise {}
+} -match regexp -result {^\(([\d.]+), \1\)$}
 
 test views-2.2 {a path delay is its tables' entry at the spec's slew and load} -body {
     set library [libread::read_file [case small.lib]]
@@ -164,9 +174,27 @@ test views-2.4 {each built specify delay and limit equals its Liberty entry} -bo
         set load [expr {[dict get $spec load_ff] * 1e-3}]
         set entries {}
         foreach output [dict get $spec outputs] {
+            set switched {}
             foreach path [verilog::paths $library $cell_group $output $slew $load] {
                 lassign $path related when type rise fall
-                dict set entries [list path $related $output [verilog::expression $when]] [list $rise $fall]
+                if {$rise eq {}} {
+                    set rise $fall
+                }
+                if {$fall eq {}} {
+                    set fall $rise
+                }
+                foreach pin $related {
+                    if {[string match three_state_* $type]} {
+                        dict set switched $pin $type [list $rise $fall]
+                    } else {
+                        dict set entries [list path $pin $output [verilog::expression $when]] [list $rise $fall]
+                    }
+                }
+            }
+            dict for {pin types} $switched {
+                lassign [dict get $types three_state_enable] up down
+                lassign [dict get $types three_state_disable] from_low from_high
+                dict set entries [list three_state $pin $output {}] [list $up $down $from_low $up $from_high $down]
             }
         }
         foreach limit [verilog::limits $library $cell_group $slew] {
@@ -184,8 +212,8 @@ test views-2.4 {each built specify delay and limit equals its Liberty entry} -bo
                 continue
             }
             set entry [dict get $entries $key]
-            set stated [expr {[lindex $line 0] eq "path" ? $entry : [list [dict get $entry setup] [dict get $entry hold]]}]
-            foreach printed [lrange $line 4 5] value $stated {
+            set stated [expr {[lindex $line 0] ne "check" ? $entry : [list [dict get $entry setup] [dict get $entry hold]]}]
+            foreach printed [lrange $line 4 end] value $stated {
                 incr checked
                 if {abs($printed - $value) > 0.00005} {
                     lappend wrong "$cell $key: $printed ns in Verilog, $value ns in Liberty"
@@ -253,6 +281,83 @@ test views-3.9 {senses from the measured edges, either way round} -body {
         [liberty::sense {{related_edge rise edge rise} {related_edge rise edge fall}}] \
         [liberty::sense {{related_edge rise edge fall} {related_edge rise edge rise}}]
 } -result {positive_unate negative_unate non_unate non_unate}
+
+test views-3.10 {a three-state enable is negated for Liberty, plain or in parentheses} -body {
+    list [liberty::negation RE] [liberty::negation !OE] [liberty::negation {A & B}]
+} -result {!RE OE !(A&B)}
+
+test views-3.11 {a disable arc has one-axis tables from either level, and a missing level fails} -body {
+    set members {{related RE related_edge fall pin RB from 0 delay {1e-11 2e-11} slew {3e-11 4e-11}}
+        {related RE related_edge fall pin RB from 1 delay {5e-11 6e-11} slew {7e-11 8e-11}}}
+    set lines [liberty::disable_group RE $members {1e-11 1e-10}]
+    list [lsearch -inline -glob $lines {*timing_type*}] [lsearch -inline -glob $lines {*timing_sense*}] \
+        [llength [lsearch -all -glob $lines {*(disable_2)*}]] \
+        [outcome {liberty::disable_group RE [lrange $members 0 0] {1e-11 1e-10}}]
+} -result {{        timing_type : three_state_disable;} {        timing_sense : negative_unate;} 4 {RE has 0 disables from 1, not one}}
+
+# Arcs of one output in the form char/char.tcl writes them, with delay and
+# slew tables of one entry.
+proc arc_entry {related edge side} {
+    dict create related $related related_edge rise pin Q edge $edge side $side enable 0 \
+        delay {{1e-10}} slew {{2e-11}} energy {{1e-15}}
+}
+
+test views-3.12 {a pin related in two groups gets a when in each, naming only the pins that tell them apart} -body {
+    set arcs [list [arc_entry {PA PB PC} rise {D 1 NRM 0 RE 1}] [arc_entry {PA PB PC} fall {D 0 NRM 0 RE 1}] \
+        [arc_entry PA rise {D 1 PB 0 PC 0 NRM 1 RE 1}] [arc_entry PA fall {D 0 PB 0 PC 0 NRM 1 RE 1}] \
+        [arc_entry D rise {PA 1 PB 1 PC 1 NRM 0 RE 1}] [arc_entry D fall {PA 1 PB 1 PC 1 NRM 0 RE 1}]]
+    set lines [liberty::timing_groups $arcs {} delay_1x1 {{1e-10} 1e9 {1e-15} 1e12}]
+    list [llength [lsearch -all -glob $lines {*timing () *}]] [lmap line [lsearch -all -inline -glob $lines {*when*}] {string trim $line}]
+} -result {3 {{when : "NRM";} {when : "!NRM";}}}
+
+test views-3.13 {the data pin stays out of the when, so a rise and a fall share a group} -body {
+    set arcs [list [arc_entry NRM rise {D 1 PA 1 PB 0 PC 0}] [arc_entry NRM fall {D 0 PA 1 PB 0 PC 0}] \
+        [arc_entry NRM rise {D 1 PA 0 PB 1 PC 1}] [arc_entry NRM fall {D 0 PA 0 PB 1 PC 1}]]
+    set lines [liberty::timing_groups $arcs {} delay_1x1 {{1e-10} 1e9 {1e-15} 1e12}]
+    list [llength [lsearch -all -glob $lines {*cell_rise*}]] [lmap line [lsearch -all -inline -glob $lines {*when*}] {string trim $line}]
+} -result {2 {{when : "PA&!PB&!PC";} {when : "!PA&PB&PC";}}}
+
+# LIMITS FROM A TESTBENCH
+
+proc limits_figures {} {
+    dict create cell tcfg_1 corner tt constraint_slews {1.86e-11 5.1636e-10 1.263e-9} constraints {} pulses {}
+}
+
+proc limits_spec {} {
+    dict create function {Q = (P & D) | (!P & Q)} inputs {D P} outputs {Q}
+}
+
+test views-4.1 {a testbench's limits become setup, hold and width on the falling pulse, in seconds} -body {
+    set figures [liberty::measured_limits [limits_figures] [limits_spec] [case timing.tcl]]
+    list [dict keys [dict get $figures constraints]] \
+        [format %.4g [lindex [dict get $figures constraints {hold D PA fall fall}] 2 2]] [dict get $figures pulses]
+} -result {{{setup D PA fall rise} {setup D PA fall fall} {hold D PA fall rise} {hold D PA fall fall}} -1.61e-10 {{PA high} {8e-11 2.19e-10 3.19e-10}}}
+
+test views-4.2 {without the testbench's file the figures are left as they are} -body {
+    expr {[liberty::measured_limits [limits_figures] [limits_spec] [case no_such_timing.tcl]] eq [limits_figures]}
+} -result 1
+
+test views-4.3 {a table a row short fails} -body {
+    outcome {liberty::measured_limits [limits_figures] [limits_spec] [case timing_short.tcl]}
+} -match glob -result {*hold_fall of PA at tt is not 3 by 3*}
+
+test views-4.4 {a corner the file lacks fails} -body {
+    outcome {liberty::measured_limits [dict replace [limits_figures] corner ss] [limits_spec] [case timing.tcl]}
+} -match glob -result {*has no corner ss*}
+
+# VERILOG OF REDUNDANT COPIES
+
+test views-2.5 {copies are latches of their own, and a three-state output drives z while disabled} -body {
+    set model [char::model {function {
+        a = (PA & D) | (!PA & a)
+        b = (PB & D) | (!PB & b)
+        Q = a & b
+        RB = RE ? Q : Z
+    } inputs {D PA PB RE} outputs {Q RB}}]
+    set lines [verilog::node_body $model]
+    list [lindex $lines 0] [string trim [lindex $lines 3]] [string trim [lindex $lines end]]
+} -result {{    reg a, b;} {if (PA)} {assign RB = RE ? Q : 1'bz;}}
+
 
 file delete -force $scratch
 cleanupTests

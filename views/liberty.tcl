@@ -125,7 +125,9 @@ proc liberty::templates {all_figures} {
             lu_table_template constraint_[llength $constraint_slews]x[llength $constraint_slews] \
                 [list constrained_pin_transition $constraint_slews 1e9 related_pin_transition $constraint_slews 1e9] \
             lu_table_template pulse_[llength $constraint_slews] \
-                [list constrained_pin_transition $constraint_slews 1e9]]
+                [list constrained_pin_transition $constraint_slews 1e9] \
+            lu_table_template disable_[llength $slews] \
+                [list input_net_transition $slews 1e9]]
         foreach {kind name axes} $rows {
             if {[dict exists $done $name]} {
                 if {[dict get $done $name] ne $axes} {
@@ -155,7 +157,13 @@ proc liberty::templates {all_figures} {
 
 proc liberty::cell_lines {figures spec size} {
     set cell [dict get $figures cell]
-    set model [char::model $spec]
+    set pulse [dict exists $spec pulse]
+    if {$pulse} {
+        set model [dict create inputs [dict get $spec inputs] outputs [dict get $spec outputs] \
+            nodes {} functions {} enables {}]
+    } else {
+        set model [char::model $spec]
+    }
     set inputs [dict get $model inputs]
     set drive [char::drive $cell]
     set slews [dict get $figures slews]
@@ -165,29 +173,36 @@ proc liberty::cell_lines {figures spec size} {
     set power_template power_[llength $slews]x[llength $loads]_drive$drive
     set axes [list $slews 1e9 $loads 1e12]
 
-    # A pin that opens a latch and moves the output either way is its clock,
-    # and its arcs are edge arcs.
+    # A pin that opens a latch on one edge and moves the output either way
+    # is its clock, and its arcs are edge arcs. Outputs that show the same
+    # latch share one storage group.
     set latches {}
     set enables {}
     foreach output [dict get $model outputs] {
-        set form [char::latch_form $model $output]
+        set form [expr {$pulse ? {} : [char::latch_form $model $output]}]
         if {$form ne {}} {
             dict set latches $output $form
             lappend enables {*}[dict get [char::latch_pins $model $form] enable]
         }
     }
+    if {[llength [lsort -unique [dict values $latches]]] > 1} {
+        error "$cell: its outputs show different latches, which one storage group can't hold"
+    }
     set clocks {}
-    foreach related [lsort -unique [lmap arc [dict get $figures arcs] {dict get $arc related}]] {
-        set mine [lmap arc [dict get $figures arcs] {expr {[dict get $arc related] eq $related ? $arc : [continue]}}]
-        if {$related in $enables && [sense $mine] eq "non_unate"} {
-            lappend clocks $related
+    foreach key [lsort -unique [lmap arc [dict get $figures arcs] {dict get $arc related}]] {
+        set mine [lmap arc [dict get $figures arcs] {expr {[dict get $arc related] eq $key ? $arc : [continue]}}]
+        set edges [lsort -unique [lmap arc $mine {dict get $arc related_edge}]]
+        set inside [expr {[llength [lmap pin $key {expr {$pin in $enables ? [continue] : $pin}}]] == 0}]
+        if {$inside && [llength $edges] == 1 && [sense $mine] eq "non_unate"} {
+            lappend clocks $key
         }
     }
+    set clock_pins [lsort -unique [concat {*}$clocks]]
 
     lassign $size width height
     set lines [list "  cell ($cell) \{" "    area : [number [expr {$width * $height}]];"]
 
-    # leakage
+    # LEAKAGE
     set states {}
     foreach state [dict get $figures leakage] {
         set levels [dict get $state levels]
@@ -205,45 +220,59 @@ proc liberty::cell_lines {figures spec size} {
             "    \}"
     }
 
-    # outputs
+    # OUTPUTS
     foreach output [dict get $model outputs] {
         lappend lines "    pin ($output) \{" "      direction : output;"
         if {[dict exists $latches $output]} {
             lappend lines "      function : \"IQ\";"
-        } else {
+        } elseif {!$pulse} {
             set text [dict get $model functions $output]
             lappend lines "      function : \"[regsub -all {\s+} $text {}]\";"
+        }
+        if {[dict exists $model enables $output]} {
+            set floating [dict get $figures floating $output]
+            lappend lines \
+                "      three_state : \"[negation [dict get $model enables $output]]\";" \
+                "      capacitance : [number [expr {[dict get $floating capacitance] * 1e12}]];" \
+                "      rise_capacitance : [number [expr {[dict get $floating rise_capacitance] * 1e12}]];" \
+                "      fall_capacitance : [number [expr {[dict get $floating fall_capacitance] * 1e12}]];"
         }
         lappend lines \
             "      max_capacitance : [number [expr {[lindex $loads end] * 1e12}]];" \
             "      min_capacitance : [number [expr {[lindex $loads 0] * 1e12}]];"
-        set arcs [lsearch -all -inline -index 3 [lmap arc [dict get $figures arcs] {
-            list [dict get $arc related] [dict get $arc edge] [dict get $arc side] [dict get $arc pin] $arc
-        }] $output]
-        foreach related [lsort -unique [lmap arc $arcs {lindex $arc 0}]] {
-            set mine [lsearch -all -inline -index 0 $arcs $related]
-            lappend lines {*}[timing_groups $mine $related $clocks $delay_template $axes]
+        set arcs [lmap arc [dict get $figures arcs] {expr {[dict get $arc pin] eq $output ? $arc : [continue]}}]
+        set reads [expr {$pulse ? $inputs : [char::reads $model $output]}]
+        lappend lines {*}[timing_groups $arcs $clocks $delay_template $axes $reads]
+        foreach disable [dict get $figures disables] {
+            if {[dict get $disable pin] eq $output} {
+                dict lappend disabled [dict get $disable related] $disable
+            }
         }
-        foreach related [lsort -unique [lmap arc $arcs {lindex $arc 0}]] {
-            set mine [lsearch -all -inline -index 0 $arcs $related]
-            lappend lines "      internal_power () \{" "        related_pin : \"$related\";"
+        if {[info exists disabled]} {
+            dict for {related members} $disabled {
+                lappend lines {*}[disable_group $related $members $slews]
+            }
+            unset disabled
+        }
+        foreach key [lsort -unique [lmap arc $arcs {dict get $arc related}]] {
+            set mine [lmap arc $arcs {expr {[dict get $arc related] eq $key ? $arc : [continue]}}]
+            lappend lines "      internal_power () \{" "        related_pin : \"$key\";"
             foreach edge {rise fall} {
-                set tables [lmap arc [lsearch -all -inline -index 1 $mine $edge] {dict get [lindex $arc 4] energy}]
-                if {![llength $tables]} {
-                    error "$cell: no $edge arc from $related to $output, so no ${edge}_power"
+                set tables [lmap arc $mine {expr {[dict get $arc edge] eq $edge ? [dict get $arc energy] : [continue]}}]
+                if {[llength $tables]} {
+                    lappend lines {*}[table_lines 8 ${edge}_power $power_template $axes [mean_table $tables] 1e12]
                 }
-                lappend lines {*}[table_lines 8 ${edge}_power $power_template $axes [mean_table $tables] 1e12]
             }
             lappend lines "      \}"
         }
         lappend lines "    \}"
     }
 
-    # inputs
+    # INPUTS
     foreach pin $inputs {
         set figures_pin [dict get $figures pins $pin]
         lappend lines "    pin ($pin) \{"
-        if {$pin in $clocks} {
+        if {$pin in $clock_pins} {
             lappend lines "      clock : true;"
         }
         lappend lines "      direction : input;" \
@@ -284,27 +313,59 @@ proc liberty::cell_lines {figures spec size} {
             lappend lines {*}[table_lines 8 $name pulse_[llength $constraint_slews] [list $constraint_slews 1e9] [list $values] 1e9]
             lappend lines "      \}"
         }
-        set rise [dict get $figures_pin rise_energy]
-        set fall [dict get $figures_pin fall_energy]
-        if {[llength $rise] && [llength $fall]} {
-            lappend lines "      internal_power () \{"
-            lappend lines {*}[table_lines 8 rise_power passive_power_[llength $slews] [list $slews 1e9] [list $rise] 1e12]
-            lappend lines {*}[table_lines 8 fall_power passive_power_[llength $slews] [list $slews 1e9] [list $fall] 1e12]
-            lappend lines "      \}"
+        set powers {}
+        foreach edge {rise fall} {
+            set table [dict get $figures_pin ${edge}_energy]
+            if {[llength $table]} {
+                lappend powers {*}[table_lines 8 ${edge}_power passive_power_[llength $slews] [list $slews 1e9] [list $table] 1e12]
+            }
+        }
+        if {[llength $powers]} {
+            lappend lines "      internal_power () \{" {*}$powers "      \}"
         }
         lappend lines "    \}"
     }
 
-    dict for {output form} $latches {
-        lappend lines {*}[storage_lines $inputs $form]
+    if {[dict size $latches]} {
+        lappend lines {*}[storage_lines $inputs [lindex [dict values $latches] 0]]
     }
     lappend lines "  \}"
     return $lines
 }
 
-# A latch group where one pin alone enables and the data reads other pins,
-# as OpenSTA wants; a statetable otherwise, since OpenSTA finds no enable arc
-# for a data pin that also enables (the C-element's A and B).
+proc liberty::negation {text} {
+    if {[regexp {^\s*!\s*([A-Za-z_]\w*)\s*$} $text -> pin]} {
+        return $pin
+    }
+    if {[regexp {^\s*([A-Za-z_]\w*)\s*$} $text -> pin]} {
+        return !$pin
+    }
+    return "!([regsub -all {\s+} $text {}])"
+}
+
+# A disable arc's tables have the slew as their one axis: rise from a low
+# output, fall from a high one.
+proc liberty::disable_group {related members slews} {
+    set sense [expr {[dict get [lindex $members 0] related_edge] eq "rise" ? "positive_unate" : "negative_unate"}]
+    set lines [list "      timing () \{" "        related_pin : \"$related\";" \
+        "        timing_sense : $sense;" "        timing_type : three_state_disable;"]
+    foreach {edge level} {rise 0 fall 1} {
+        set found [lmap member $members {expr {[dict get $member from] == $level ? $member : [continue]}}]
+        if {[llength $found] != 1} {
+            error "$related has [llength $found] disables from $level, not one"
+        }
+        lappend lines {*}[table_lines 8 cell_$edge disable_[llength $slews] [list $slews 1e9] \
+            [list [dict get [lindex $found 0] delay]] 1e9]
+        lappend lines {*}[table_lines 8 ${edge}_transition disable_[llength $slews] [list $slews 1e9] \
+            [list [dict get [lindex $found 0] slew]] 1e9]
+    }
+    lappend lines "      \}"
+    return $lines
+}
+
+# A latch group where the data reads pins other than the enable's; a
+# statetable otherwise, since OpenSTA finds no enable arc for a data pin that
+# also enables (the C-element's A and B).
 proc liberty::storage_lines {inputs form} {
     set enable_cubes [char::cover $inputs [dict get $form enable]]
     set data_cubes [char::cover $inputs [dict get $form data]]
@@ -315,7 +376,7 @@ proc liberty::storage_lines {inputs form} {
         expr {$token in $inputs ? $token : [continue]}
     }]]
     set shared [lmap pin $data_pins {expr {$pin in $enable_pins ? $pin : [continue]}}]
-    if {[llength $enable_pins] == 1 && [llength $enable_cubes] == 1 && ![llength $shared]} {
+    if {![llength $shared]} {
         return [list "    latch (IQ,IQN) \{" \
             "      data_in : \"$data\";" \
             "      enable : \"$enable\";" \
@@ -335,51 +396,99 @@ proc liberty::storage_lines {inputs form} {
     return $lines
 }
 
-# One timing group for each side state where an edge has several, so that
-# each delay is that of its own side state; one group otherwise.
-proc liberty::timing_groups {arcs related clocks template axes} {
-    set several 0
-    foreach edge {rise fall} {
-        if {[llength [lsearch -all -index 1 $arcs $edge]] > 1} {
-            set several 1
-        }
+# Arcs from the same related pins share a group unless their side states
+# differ in more than the data pin (a pin at the level of the output's edge
+# in every arc). Where a pin is related in several groups, each group's when
+# names the side pins that tell the groups apart. Side pins that the output
+# does not read (RE for Q) stay out.
+proc liberty::timing_groups {arcs clocks template axes {reads {}}} {
+    if {[llength $reads]} {
+        set arcs [lmap arc $arcs {
+            dict set arc side [dict filter [dict get $arc side] script {pin -} {expr {$pin in $reads}}]
+        }]
     }
     set groups {}
-    if {$several} {
-        foreach arc $arcs {
-            dict lappend groups [lindex $arc 2] $arc
+    foreach key [lsort -unique [lmap arc $arcs {dict get $arc related}]] {
+        set mine [lmap arc $arcs {expr {[dict get $arc related] eq $key ? $arc : [continue]}}]
+        set data {}
+        foreach pin [lsort -unique [concat {*}[lmap arc $mine {dict keys [dict get $arc side]}]]] {
+            set follows 1
+            foreach arc $mine {
+                set side [dict get $arc side]
+                if {![dict exists $side $pin] || [dict get $side $pin] != ([dict get $arc edge] eq "rise")} {
+                    set follows 0
+                }
+            }
+            if {$follows} {
+                lappend data $pin
+            }
         }
-    } else {
-        dict set groups {} $arcs
+        foreach arc $mine {
+            set side [dict remove [dict get $arc side] {*}$data]
+            dict lappend groups [list $key $side] $arc
+        }
     }
 
-    set figures [lmap arc $arcs {lindex $arc 4}]
     set lines {}
-    dict for {side members} $groups {
-        lappend lines "      timing () \{" "        related_pin : \"$related\";"
-        if {$related in $clocks} {
-            set edges [lsort -unique [lmap arc $figures {dict get $arc related_edge}]]
-            if {[llength $edges] != 1} {
-                error "$related opens the latch on both edges"
+    dict for {group members} $groups {
+        lassign $group key side
+        set family [dict filter $groups script {other -} {
+            expr {[llength [lmap pin [lindex $other 0] {expr {$pin in $key ? $pin : [continue]}}]] > 0}
+        }]
+        set when {}
+        if {[dict size $family] > 1} {
+            dict for {pin level} $side {
+                set shared 1
+                set differs 0
+                foreach other [dict keys $family] {
+                    set other_side [lindex $other 1]
+                    if {![dict exists $other_side $pin]} {
+                        set shared 0
+                    } elseif {[dict get $other_side $pin] != $level} {
+                        set differs 1
+                    }
+                }
+                if {$shared && $differs} {
+                    dict set when $pin $level
+                }
             }
+            if {![dict size $when]} {
+                error "arcs from $key share their side states with another group"
+            }
+        }
+
+        lappend lines "      timing () \{" "        related_pin : \"$key\";"
+        set enable [lsort -unique [lmap member $members {dict get $member enable}]]
+        if {[llength $enable] != 1} {
+            error "arcs from $key both enable the output and move it"
+        }
+        if {$enable} {
+            set edges [lsort -unique [lmap member $members {dict get $member related_edge}]]
+            if {[llength $edges] != 1} {
+                error "$key enables the output on both edges"
+            }
+            set sense [expr {$edges eq "rise" ? "positive_unate" : "negative_unate"}]
+            lappend lines "        timing_sense : $sense;" "        timing_type : three_state_enable;"
+        } elseif {$key in $clocks} {
+            set edges [lsort -unique [lmap member $members {dict get $member related_edge}]]
             set type [expr {$edges eq "rise" ? "rising_edge" : "falling_edge"}]
             lappend lines "        timing_sense : non_unate;" "        timing_type : $type;"
         } else {
-            lappend lines "        timing_sense : [sense [lmap member $members {lindex $member 4}]];" \
+            lappend lines "        timing_sense : [sense $members];" \
                 "        timing_type : combinational;"
         }
-        if {$side ne {}} {
-            lappend lines "        when : \"[char::condition $side liberty]\";"
+        if {[dict size $when]} {
+            lappend lines "        when : \"[char::condition $when liberty]\";"
         }
         foreach edge {rise fall} {
-            set found [lsearch -all -inline -index 1 $members $edge]
+            set found [lmap member $members {expr {[dict get $member edge] eq $edge ? $member : [continue]}}]
             if {[llength $found] > 1} {
-                error "two $edge arcs from $related share the side state $side"
+                error "two $edge arcs from $key share the side state $side"
             }
             if {![llength $found]} {
                 continue
             }
-            set arc [lindex $found 0 4]
+            set arc [lindex $found 0]
             lappend lines {*}[table_lines 8 cell_$edge $template $axes [dict get $arc delay] 1e9]
             lappend lines {*}[table_lines 8 ${edge}_transition $template $axes [dict get $arc slew] 1e9]
         }
@@ -412,6 +521,58 @@ proc liberty::mean_table {tables} {
     return $rows
 }
 
+# LIMITS FROM A TESTBENCH
+# A cell whose constraints its own testbench measures (dur_cfgbit_1, by
+# cfgbit_timing) has them in timing.tcl beside its sessions, in ps, for each
+# corner and pulse pin: setup and hold tables with a row for each data slew
+# and a column for each pulse slew, and the high width for each pulse slew.
+# They are checked against a falling pulse, which closes the latch.
+
+proc liberty::measured_limits {figures spec path} {
+    if {![file isfile $path]} {
+        return $figures
+    }
+    set chan [open $path r]
+    set text [read $chan]
+    close $chan
+    set text [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
+    if {![string is list $text] || [llength $text] % 2} {
+        error "$path is not a dict of corners"
+    }
+    set corner [dict get $figures corner]
+    if {![dict exists $text $corner]} {
+        error "$path has no corner $corner"
+    }
+    set size [llength [dict get $figures constraint_slews]]
+    set model [char::model $spec]
+    set form [char::latch_form $model [lindex [dict get $model outputs] 0]]
+    set data [expr {$form eq {} ? {} : [dict get [char::latch_pins $model $form] data]}]
+    if {[llength $data] != 1} {
+        error "$path: [dict get $figures cell] has no single data pin to check against its pulses"
+    }
+    set constraints {}
+    set pulses {}
+    dict for {clock tables} [dict get $text $corner] {
+        foreach kind {setup hold} {
+            foreach edge {rise fall} {
+                set rows [dict get $tables ${kind}_$edge]
+                if {[llength $rows] != $size || [lsearch -not -exact [lmap row $rows {llength $row}] $size] >= 0} {
+                    error "$path: ${kind}_$edge of $clock at $corner is not $size by $size"
+                }
+                dict set constraints [list $kind $data $clock fall $edge] [lmap row $rows {lmap value $row {expr {$value * 1e-12}}}]
+            }
+        }
+        set widths [dict get $tables width_high]
+        if {[llength $widths] != $size} {
+            error "$path: width_high of $clock at $corner has [llength $widths] values, not $size"
+        }
+        dict set pulses [list $clock high] [lmap value $widths {expr {$value * 1e-12}}]
+    }
+    dict set figures constraints $constraints
+    dict set figures pulses $pulses
+    return $figures
+}
+
 # LIBRARY
 
 proc liberty::write {corner cells out} {
@@ -429,6 +590,10 @@ proc liberty::write {corner cells out} {
             error "[dict get $figures cell] was characterised for another corner"
         }
     }
+    set all [lmap figures $all {
+        set cell [dict get $figures cell]
+        measured_limits $figures [char::read_spec [file join $root cells $cell spec.tcl]] [file join $root build char $cell timing.tcl]
+    }]
     set lines [header $library [lindex $all 0]]
     lappend lines {*}[templates $all]
     foreach figures $all {

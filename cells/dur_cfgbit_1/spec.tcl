@@ -1,7 +1,14 @@
-# Q follows D while the pulses are high and holds when they fall. Written
-# for the agreeing case with one pulse on all three pins, where the copies
-# hold the same value. RB drives Q while RE is high and floats otherwise.
-dict set spec function {Q = (PA & PB & PC & D) | (!PA & !PB & !PC & Q); RB = RE ? Q : Z}
+# Q follows D while the pulses are high and holds when they fall
+# Each copy is a pulse latch on its own pulse. Q is their majority, or copy A
+# alone while NRM is high, and RB drives Q while RE is high and floats
+# otherwise.
+dict set spec function {
+    copy_a = (PA & D) | (!PA & copy_a)
+    copy_b = (PB & D) | (!PB & copy_b)
+    copy_c = (PC & D) | (!PC & copy_c)
+    Q = (NRM & copy_a) | (!NRM & ((copy_a & copy_b) | (copy_a & copy_c) | (copy_b & copy_c)))
+    RB = RE ? Q : Z
+}
 dict set spec inputs {D PA PB PC NRM RE}
 dict set spec outputs {Q RB}
 dict set spec state {a_s a_sb b_s b_sb c_s c_sb}
@@ -36,22 +43,32 @@ dict set spec grid {
 }
 
 # ARCS
-# Each arc drives all three pulses together with NRM low, and RB is read
-# with RE high.
+# The three pulses move together, as in the block, and one of them alone
+# moves Q only while NRM is high. NRM moves Q where one copy differs from the
+# other two: copy A written alone, or copies B and C open with A closed. RB
+# switches with Q while RE is high, so most arcs read both. A write by PA
+# alone is read on Q with RE low, as the non-redundant mode writes, because
+# the readback stage loads the voter more while RE is high.
 dict set spec arcs {
-    {D Q rise {PA 1 PB 1 PC 1 NRM 0 RE 1}}
-    {D Q fall {PA 1 PB 1 PC 1 NRM 0 RE 1}}
-    {PA Q rise {D 1 PB 1 PC 1 NRM 0 RE 1}}
-    {PA Q fall {D 0 PB 1 PC 1 NRM 0 RE 1}}
+    {D {Q RB} rise {PA 1 PB 1 PC 1 NRM 0 RE 1}}
+    {D {Q RB} fall {PA 1 PB 1 PC 1 NRM 0 RE 1}}
+    {{PA PB PC} {Q RB} rise {D 1 NRM 0 RE 1}}
+    {{PA PB PC} {Q RB} fall {D 0 NRM 0 RE 1}}
+    {PA Q rise {D 1 PB 0 PC 0 NRM 1 RE 0}}
+    {PA Q fall {D 0 PB 0 PC 0 NRM 1 RE 0}}
+    {PA RB rise {D 1 PB 0 PC 0 NRM 1 RE 1}}
+    {PA RB fall {D 0 PB 0 PC 0 NRM 1 RE 1}}
+    {NRM {Q RB} rise {D 1 PA 1 PB 0 PC 0 RE 1}}
+    {NRM {Q RB} fall {D 0 PA 1 PB 0 PC 0 RE 1}}
+    {NRM {Q RB} rise {D 1 PA 0 PB 1 PC 1 RE 1}}
+    {NRM {Q RB} fall {D 0 PA 0 PB 1 PC 1 RE 1}}
     {RE RB rise {D 1 PA 0 PB 0 PC 0 NRM 0}}
     {RE RB fall {D 0 PA 0 PB 0 PC 0 NRM 0}}
 }
 
 # CONSTRAINTS
-dict set spec constraints {
-    {D PA fall setup}
-    {D PA fall hold}
-}
+# Setup, hold and pulse width on PA, PB and PC come from the cfgbit_timing
+# testbench, since one pulse alone does not move Q.
 
 # CHOICE
 dict set spec choice {delay_ps * energy_fj * area_um2}

@@ -11,7 +11,7 @@ library (missing_table) {
       function : "!A";
       timing () {
         related_pin : "A";
-        cell_rise (delay_2x2) {
+        rise_transition (delay_2x2) {
           values ("0.01, 0.02", "0.03, 0.04");
         }
       }
