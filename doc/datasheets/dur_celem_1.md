@@ -18,9 +18,9 @@ The arcs compared are:
 | Input to X delay, fall (ps) | 168.1 | 213.1 | 236.0 | 319.1 |
 | Input to X slew, rise (ps) | 61.8 | 51.7 | 95.5 | 79.8 |
 | Input to X slew, fall (ps) | 61.0 | 41.1 | 95.7 | 66.9 |
-| Input to X energy, rise (fJ) | 7.27 | 14.57 | 5.78 | 11.31 |
-| Input to X energy, fall (fJ) | 15.21 | 15.40 | 11.37 | 12.10 |
-| A capacitance (fF) | 2.65 | – | 2.55 | – |
+| Input to X energy, rise (fJ) | 7.29 | 14.57 | 5.78 | 11.31 |
+| Input to X energy, fall (fJ) | 15.22 | 15.40 | 11.40 | 12.10 |
+| A capacitance (fF) | 2.66 | – | 2.56 | – |
 | B capacitance (fF) | 2.87 | – | 2.77 | – |
 | D capacitance (fF) | – | 2.28 | – | 2.13 |
 | GATE capacitance (fF) | – | 2.28 | – | 2.13 |
@@ -30,4 +30,4 @@ Energy is the internal energy of the arc shown, from the internal power table of
 
 ## Source
 
-Our figures come from lib/durable_tt_1p20V_25C.lib and lib/durable_ss_1p08V_125C.lib at commit 38779cb. They were characterised by char/ on the netlist of `signoff extract` and written by views/liberty.tcl. The kit's figures come from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib (revision 0.1.4).
+Our figures come from lib/durable_tt_1p20V_25C.lib and lib/durable_ss_1p08V_125C.lib at commit c3fc5a3. They were characterised by char/ on the netlist of `signoff extract` and written by views/liberty.tcl. The kit's figures come from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib (revision 0.1.4).

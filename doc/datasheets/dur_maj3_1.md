@@ -18,11 +18,11 @@ The arcs compared are:
 | Data to X delay, fall (ps) | 153.9 | 160.2 | 229.8 | 232.3 |
 | Data to X slew, rise (ps) | 55.8 | 56.4 | 87.0 | 86.2 |
 | Data to X slew, fall (ps) | 48.3 | 56.2 | 78.6 | 89.1 |
-| Data to X energy, rise (fJ) | 2.91 | 8.61 | 2.66 | 6.29 |
-| Data to X energy, fall (fJ) | 15.46 | 8.56 | 12.32 | 6.77 |
-| A capacitance (fF) | 6.10 | – | 5.87 | – |
-| B capacitance (fF) | 5.79 | – | 5.59 | – |
-| C capacitance (fF) | 3.07 | – | 2.96 | – |
+| Data to X energy, rise (fJ) | 2.92 | 8.61 | 2.67 | 6.29 |
+| Data to X energy, fall (fJ) | 15.48 | 8.56 | 12.34 | 6.77 |
+| A capacitance (fF) | 6.16 | – | 5.93 | – |
+| B capacitance (fF) | 5.85 | – | 5.65 | – |
+| C capacitance (fF) | 3.10 | – | 3.00 | – |
 | A0 capacitance (fF) | – | 2.78 | – | 2.59 |
 | A1 capacitance (fF) | – | 2.88 | – | 2.70 |
 | S capacitance (fF) | – | 5.05 | – | 4.64 |
@@ -32,4 +32,4 @@ Energy is the internal energy of the arc shown, from the internal power table of
 
 ## Source
 
-Our figures come from lib/durable_tt_1p20V_25C.lib and lib/durable_ss_1p08V_125C.lib at commit 38779cb. They were characterised by char/ on the netlist of `signoff extract` and written by views/liberty.tcl. The kit's figures come from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib (revision 0.1.4).
+Our figures come from lib/durable_tt_1p20V_25C.lib and lib/durable_ss_1p08V_125C.lib at commit c3fc5a3. They were characterised by char/ on the netlist of `signoff extract` and written by views/liberty.tcl. The kit's figures come from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib (revision 0.1.4).

@@ -17,22 +17,22 @@ The arcs compared are:
 | Area (µm²) | 19.96 | 30.84 | 19.96 | 30.84 |
 | D to Q delay, rise (ps) | 117.9 | 216.8 | 181.2 | 330.9 |
 | D to Q delay, fall (ps) | 137.1 | 192.4 | 210.1 | 294.3 |
-| D to Q slew, rise (ps) | 55.8 | 51.7 | 87.3 | 79.8 |
+| D to Q slew, rise (ps) | 55.8 | 51.7 | 87.2 | 79.8 |
 | D to Q slew, fall (ps) | 50.3 | 41.1 | 81.7 | 66.9 |
-| D to Q energy, rise (fJ) | 8.08 | 14.58 | 6.66 | 11.33 |
-| D to Q energy, fall (fJ) | 14.53 | 15.42 | 11.57 | 12.10 |
+| D to Q energy, rise (fJ) | 7.97 | 14.58 | 6.58 | 11.33 |
+| D to Q energy, fall (fJ) | 14.63 | 15.42 | 11.66 | 12.10 |
 | Enable to Q delay, rise (ps) | 104.7 | 190.9 | 159.1 | 290.8 |
 | Enable to Q delay, fall (ps) | 154.5 | 197.1 | 238.6 | 304.3 |
 | Enable to Q slew, rise (ps) | 55.9 | 51.6 | 87.2 | 79.9 |
-| Enable to Q slew, fall (ps) | 50.3 | 41.0 | 81.7 | 66.8 |
-| Enable to Q energy, rise (fJ) | 8.86 | 12.44 | 7.39 | 9.39 |
-| Enable to Q energy, fall (fJ) | 12.13 | 13.67 | 9.80 | 10.34 |
-| D capacitance (fF) | 2.87 | 2.28 | 2.75 | 2.13 |
-| P capacitance, GATE in the kit (fF) | 4.25 | 2.28 | 4.10 | 2.13 |
+| Enable to Q slew, fall (ps) | 50.3 | 41.0 | 81.8 | 66.8 |
+| Enable to Q energy, rise (fJ) | 8.90 | 12.44 | 7.39 | 9.39 |
+| Enable to Q energy, fall (fJ) | 12.08 | 13.67 | 9.81 | 10.34 |
+| D capacitance (fF) | 2.90 | 2.28 | 2.77 | 2.13 |
+| P capacitance, GATE in the kit (fF) | 4.26 | 2.28 | 4.10 | 2.13 |
 | Leakage (pW) | 199.1 | 368.5 | 1005.3 | 1700.6 |
 
 Energy is the internal energy of the arc shown, from the internal power table of its input pin, and leakage is the cell_leakage_power stated in each file. Pin access is not yet counted for either cell.
 
 ## Source
 
-Our figures come from lib/durable_tt_1p20V_25C.lib and lib/durable_ss_1p08V_125C.lib at commit 38779cb. They were characterised by char/ on the netlist of `signoff extract` and written by views/liberty.tcl. The kit's figures come from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib (revision 0.1.4).
+Our figures come from lib/durable_tt_1p20V_25C.lib and lib/durable_ss_1p08V_125C.lib at commit c3fc5a3. They were characterised by char/ on the netlist of `signoff extract` and written by views/liberty.tcl. The kit's figures come from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib (revision 0.1.4).
