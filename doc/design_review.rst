@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan of the library was reviewed four times by readers with no part in
-it, the first time before any design work. Every finding comes with a concrete
+The findings below come from four rounds of review of the plan by readers
+with no part in it, the first before any design work. Every finding comes with a concrete
 case worked through the plan at the worst corner, with real loads and mode
 changes, and the plan (durablesizer architecture) now carries every fix. No
 requirement was eased. A failing case is given as it stood against the plan
