@@ -55,8 +55,8 @@ placement scripts. Findings 1, 2 and 9 come from reasoning, and findings 4, 6,
      - ``signoff run --only logic`` drives dur_cfgbit_1 through the mode
        vectors of the sign-off configuration at tt and ss. ``make timing``
        (benches/cfgbit_timing) measures the constraints on PA, PB and PC,
-       with its tests in ``tests/cfgbit_timing.test``. CI does not run it
-       yet, which stands under ``bench:cfgbit_timing``.
+       with its tests in ``tests/cfgbit_timing.test``, and CI runs it before
+       the Liberty, which carries its values.
    * - 3
      - With the flow platform's 0.48 um Metal1 pitch a 3.78 um row is 7.875
        pitches, so a pin sees eight vertical track phases. A 0.26 um pin bar
@@ -118,9 +118,10 @@ placement scripts. Findings 1, 2 and 9 come from reasoning, and findings 4, 6,
        the pulse bench finds its threshold in one run. The 2-core total is 49
        minutes.
      - Every stage prints its run count and wall time, and CI is rerun under
-       ``taskset -c 0,1``. The stages stand under ``char:decks``,
-       ``proof:dur_maj3_1`` and ``proof:dur_rmux2_1``, and the one-thread
-       setting under ``sizer:spiceinit``.
+       ``taskset -c 0,1``. Characterisation prints its transients and CPU
+       time in every run. The proof stages stand under ``proof:dur_maj3_1``
+       and ``proof:dur_rmux2_1``, and the one-thread setting of the sizing
+       loop under ``sizer:spiceinit``.
    * - 8
      - A drive-2 generator into 16 P pins and 50 fF at ss peaks at 0.81 V, and
        its 0.40 ns pulse writes no latch. Measured against an ideal 20 ps
@@ -153,8 +154,8 @@ placement scripts. Findings 1, 2 and 9 come from reasoning, and findings 4, 6,
        load on a fall.
      - moderate
      - CV^2 is subtracted on rising outputs only.
-     - A hand calculation of an inverter's rise and fall energy against the
-       characteriser, under ``views:liberty``.
+     - Case char-5.3 of ``tests/char.test`` compares rise and fall energy
+       with C V^2 by hand.
    * - 12
      - The 16 configuration bits fill the 16 routing selects, which leaves
        the skew muxes with no stored select. The kit's 1 to 300 fF load range
@@ -162,8 +163,8 @@ placement scripts. Findings 1, 2 and 9 come from reasoning, and findings 4, 6,
      - moderate
      - The mode register holds SKEW[1:0]. Load ranges scale with drive (to
        600 fF at drive 2 and 1.2 pF at drive 4).
-     - ``block:instance_count``, and the Liberty index ranges in the writer's
-       tests under ``views:liberty`` and ``durable:liberty``.
+     - ``block:instance_count``, and case views-3.2 of ``tests/views.test``
+       for the load ranges at drive 1 and 2.
 
 Second review
 -------------
@@ -291,8 +292,8 @@ kit latches.
        characterises.
      - The stage's printed run count and wall time, and the CI rerun under
        ``taskset -c 0,1``. The bench stands under
-       ``durable:spec:pulse_margin`` and its starting width under
-       ``bench:cfgbit_timing``.
+       ``budget:pulse_bench`` (14.3 CPU minutes against 12). The train starts
+       from the write delay measured in the same run.
    * - 20
      - The block's pulse generators also write stand-alone dur_plat_1 (the
        discrete bits and the mode register). These come from a separate
