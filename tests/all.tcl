@@ -4,9 +4,10 @@ set here [file dirname [file normalize [info script]]]
 set options [dict create \
     -dir $here \
     -pending [file join [file dirname $here] signoff pending] \
+    -match *.test \
     -timeout 600]
 if {[llength $argv] % 2} {
-    puts stderr "usage: tclsh tests/all.tcl ?-dir DIR? ?-pending FILE? ?-timeout SECONDS?"
+    puts stderr "usage: tclsh tests/all.tcl ?-dir DIR? ?-pending FILE? ?-match GLOB? ?-timeout SECONDS?"
     exit 2
 }
 foreach {option value} $argv {
@@ -177,9 +178,13 @@ if {[auto_execok setsid] eq {}} {
 }
 
 set listed [read_pending [dict get $options -pending]]
-set files [lsort [glob -nocomplain -directory [dict get $options -dir] *.test]]
+set every [lsort [glob -nocomplain -directory [dict get $options -dir] *.test]]
+set files [lmap path $every {
+    if {![string match [dict get $options -match] [file tail $path]]} continue
+    set path
+}]
 if {![llength $files]} {
-    fail "no .test files in [dict get $options -dir]"
+    fail "no .test files matching [dict get $options -match] in [dict get $options -dir]"
 }
 
 set seen {}
@@ -232,11 +237,16 @@ foreach path $files {
         [dict get $counts listed] listed"
 }
 
-# Listed keys that named no test that ran are stale rows.
-set stems [lmap path $files {file rootname [file tail $path]}]
+# Listed keys that named no test that ran are stale rows. Rows of files
+# left out by -match are not judged.
+set stems [lmap path $every {file rootname [file tail $path]}]
+set chosen [lmap path $files {file rootname [file tail $path]}]
 dict for {key entry} $listed {
     lassign $entry stem test
     if {[dict exists $seen $key]} {
+        continue
+    }
+    if {$stem in $stems && $stem ni $chosen} {
         continue
     }
     if {$stem ni $stems} {

@@ -143,7 +143,7 @@ test runner-2.6 {a hung file is stopped with its children and fails} -body {
 
 test runner-2.7 {a folder without test files fails} -body {
     outcome [run_all empty [dict create] ""] failed:*
-} -match glob -result {1 {0 passed, 1 failed} {{failed: no .test files in *}}}
+} -match glob -result {1 {0 passed, 1 failed} {{failed: no .test files matching *.test in *}}}
 
 # PENDING LIST
 
@@ -192,6 +192,23 @@ test runner-4.2 {a timeout that is not a whole number fails} -body {
     lassign [run_all bad-timeout [dict create fake.test $two_passes] "" -timeout 1.5] code output
     list $code $output
 } -result {2 {all.tcl: -timeout must be a whole number of seconds}}
+
+test runner-4.3 {-match runs only the files it names} -body {
+    outcome [run_all match [dict create fake.test $two_passes other.test $pass_and_fail] "" -match fake.test] failed:*
+} -result {0 {2 passed, 0 failed} {}}
+
+test runner-4.4 {-match still fails a failure in the file it names} -body {
+    outcome [run_all match-fail [dict create fake.test $two_passes other.test $pass_and_fail] "" -match other.test] failed:*
+} -match glob -result {1 {1 passed, 1 failed} {{failed: tests:other:fake-2}}}
+
+test runner-4.5 {rows of files left out by -match are not judged, rows of no file still fail} -body {
+    outcome [run_all match-rows [dict create fake.test $two_passes other.test $pass_and_fail] \
+        "tests:other:fake-2   listed\ntests:gone:gone-1   listed\n" -match fake.test] failed:*
+} -result {1 {2 passed, 1 failed} {{failed: tests:gone:gone-1 is listed but there is no gone.test}}}
+
+test runner-4.6 {a -match that names no file fails} -body {
+    outcome [run_all match-none [dict create fake.test $two_passes] "" -match nothing.test] failed:*
+} -match glob -result {1 {0 passed, 1 failed} {{failed: no .test files matching nothing.test in *}}}
 
 file delete -force $scratch
 cleanupTests
