@@ -7,7 +7,7 @@ CONFIG := signoff/durable.toml
 LAYOUT_SOURCES := layout/layout.tcl layout/emit.tcl layout/draw.tcl layout/psd_bands.py template/sg13g2.tcl
 LEF_SOURCES := views/lef.tcl views/gds_shapes.py
 
-.PHONY: all cells test tests signoff views template clean extract char views-build timing
+.PHONY: all cells test tests signoff views template clean extract char views-build timing parts access
 
 # Cells with a generated Liberty entry and Verilog model
 CHAR_CELLS := dur_maj3_1 dur_celem_1 dur_plat_1 dur_pgen_2 dur_cfgbit_1
@@ -105,6 +105,20 @@ views: cells views-build
 	@mkdir -p lib
 	cp $(LIBS) lib/
 	$(TCLSH) views/datasheet.tcl $(DATASHEET_CELLS)
+
+# SIZING LOOP PARTS
+# One run of each part on one built cell, each printing its CPU seconds.
+CELL ?= dur_maj3_1
+parts: build/gds/$(CELL).gds build/lef/$(CELL).lef build/cdl/$(CELL).cdl
+	@rm -rf build/parts/$(CELL) && mkdir -p build/parts/$(CELL)
+	$(TCLSH) extract/extract.tcl build/gds/$(CELL).gds $(CELL) build/parts/$(CELL)/extract \
+		$$(sed -n 's/^\.[Ss][Uu][Bb][Cc][Kk][Tt] $(CELL) //p' build/cdl/$(CELL).cdl)
+	$(TCLSH) sizer/lvs.tcl build/parts/$(CELL)/extract/$(CELL).spice build/cdl/$(CELL).cdl $(CELL) build/parts/$(CELL)/lvs
+	$(TCLSH) access/count.tcl build/lef/$(CELL).lef
+	$(TCLSH) sizer/drc.tcl build/gds/$(CELL).gds $(CELL) build/parts/$(CELL)/drc
+
+access: $(foreach cell,$(CELLS),build/lef/$(cell).lef)
+	$(TCLSH) access/bench.tcl $^
 
 template:
 	$(TCLSH) template/derive.tcl -out template/sg13g2.tcl

@@ -68,10 +68,12 @@ placement scripts. Findings 1, 2 and 9 come from reasoning, and findings 4, 6,
        origin on that grid. The counter takes its phases from the row origins
        and fails when the row height is not a whole number of pitches or an
        origin is off grid.
-     - Pins are drawn to the two-track rule but not yet counted. The counter
-       cases (the 0.26 um bar at eight phases, a 0.48 um Metal1 pitch that
-       must fail, every placed instance of the routed block) stand under
-       ``access:counter``, and the floor under ``durable:spec:pin_access``.
+     - ``durable:spec:pin_access`` (the access bench over every cell's LEF).
+       Cases access-2.1 (the 0.26 um bar at the eight phases of a 0.48 um
+       pitch), access-2.2 and access-8.2 (the flow platform's tracks must
+       fail) and access-2.4 to access-2.6 (row origins off the grid) of
+       ``tests/access.test``. The count over every placed instance of the
+       routed block stands under ``block:dur_sbox``.
    * - 4
      - A failed ``meas`` at ss prints an empty delay while ngspice still exits
        0. The empty string passes ``string is double`` and is compared as text
@@ -369,8 +371,12 @@ ngspice. Findings 22, 23, 27 and 28 come from reading.
      - The loop runs ``run_drc.py --no_density --mp=1`` and reads the
        verdict from the merged ``.lyrdb``. A missing or unreadable database
        stops the run.
-     - ``sizer:drc_verdict``, with canned databases holding one item, none,
-       or missing.
+     - ``tests/drc.test``: canned databases with no item, one item and
+       several rules (drc-1.1 to drc-1.3), missing, empty and truncated ones
+       that must stop the run (drc-2.*), an exit status that disagrees with
+       the database (drc-3.9, drc-3.10), and live runs on dur_maj3_1 (clean)
+       and on two Metal1 shapes 0.1 um apart (M1.b) in drc-5.1 and
+       drc-5.2.
    * - 25
      - Magic run in a used folder loads the old cell and paints over it. In a
        planted fault's build the cut layout is drawn over the clean one, LVS
@@ -387,8 +393,11 @@ ngspice. Findings 22, 23, 27 and 28 come from reading.
      - moderate
      - A point passes LVS only on a unique match with no property error and
        no pin mismatch. The exit status is never the verdict.
-     - ``sizer:lvs_verdict``, with canned reports that are clean, carry a
-       property error or show a mismatch.
+     - ``tests/lvs.test``: canned netgen reports that are clean, carry a
+       12.7% width error, miss a device, miss or swap a port, and widths
+       just inside and just past the 1% cutoff (lvs-1.*), reports that must
+       stop the run (lvs-3.*), and live runs of every built cell through the
+       Magic extraction (lvs-7.1 to lvs-7.5).
    * - 27
      - The via-blocked fault only raises counts, so the pin_access row (at
        least 2) cannot catch it.
@@ -396,7 +405,9 @@ ngspice. Findings 22, 23, 27 and 28 come from reading.
      - The counter's tcltest uses a fixture pin whose blocked crossing leaves
        exactly one free track. It counts 1 on clean code and 2 with the
        fault.
-     - ``fault:via_blocked`` and ``access:counter``
+     - The faults via_blocked and via_blocked_by_pin of the sign-off
+       configuration, caught by cases access-1.1 (OBS blocker) and
+       access-1.3 (another pin's Metal2) of ``tests/access.test``.
    * - 28
      - ``.gitignore`` holds ``*.log``, so ``cells/NAME/loop.log``, a
        requested output, is left out of every commit.
@@ -414,3 +425,109 @@ ngspice. Findings 22, 23, 27 and 28 come from reading.
      - The runner copies the project's ``.spiceinit`` into every run folder.
      - ``sizer:spiceinit``, a deck run in a build subfolder with an empty
        HOME.
+
+Fifth review
+------------
+
+These cases come from a trial of the library in a small routed block, from
+runs of its Liberty files and LEF against the kit's own cells, and from
+reruns of its benches on the extracted netlists. Findings 30 to 34 come from
+reading the plan and the work items drawn from those runs, and findings 35 to
+37 from the runs themselves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 8 32 27
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - Both broken variants of the proof pass. A product of figures never
+       prefers a dominated point over the one that dominates it, so an
+       archive that keeps dominated points still returns the clean choice,
+       and a search that returns the grid's centre passes whenever the centre
+       is on the front.
+     - serious
+     - The proof compares the sweep's archive and the search's archive with
+       fronts of its own, and asserts that the search's starting point is
+       dominated on the sweep.
+     - ``proof:broken_variants`` and ``proof:dur_maj3_1``
+   * - 31
+     - dur_pgen_2's loop bound was a window on pulse width at tt. A point of
+       431 ps passes it and wins on energy times area, but its pulse peaks at
+       87.4% of vdd and fails pulse_peak. Re-sizing dur_cfgbit_1 afterwards
+       changes the generator's load without re-sizing it.
+     - serious
+     - Every specification row that can run on one point is a loop bound at
+       both corners. Rows with samples run on archive members in the order
+       of the choice rule before anything is committed. Loads are sized
+       first and their chosen points are part of the generator's cache key.
+     - ``sizer:loop``. Until the loop exists, the committed point of
+       dur_pgen_2 (delay gate 1.15 um) passes ``durable:spec:pulse_peak`` in
+       CI.
+   * - 32
+     - The three mode register copies of EN_BC share D and one voter, and
+       the placer pulls them together. Facing across a shared VSS rail their
+       storage diffusions are about 1 um apart. One strike that flips two of
+       them stops CLKB and CLKC with NRM low, after which every frame is
+       outvoted. The spacing test measured dur_cfgbit_1 instances of
+       different bits instead.
+     - serious
+     - Mode register copies get three regions 10 um apart, as discrete bits
+       do. The spacing test measures storage nodes of different copies of
+       the same voted bit, with a case just under 10 um that must fail.
+     - ``block:copy_spacing``
+   * - 33
+     - A pin that holds its net's Metal2 no longer blocks the crossings of
+       other pins, so a crossing 0.1 um from dur_cfgbit_1's D strap was
+       counted. The via-blocked fixture blocked only with OBS.
+     - serious
+     - Every Metal2 and Via1 shape of another net blocks, pin or OBS. A
+       second fixture is blocked by another pin's Metal2. The counter reads
+       the block's tracks and rows once the block exists.
+     - Cases access-1.3 to access-1.6 of ``tests/access.test`` (another
+       pin's Metal2, a power pin's Metal2 and another net's Via1 block, the
+       pin's own Metal2 does not), and the fault via_blocked_by_pin. The
+       block's tracks and rows stand under ``block:dur_sbox``.
+   * - 34
+     - The evaluation cache was keyed on the cell's sources, the template
+       and the point, so a change under layout/, extract/ or access/, or in
+       the PDK, left stale figures in the loop log.
+     - serious
+     - The key is a digest of every file and tool version that an
+       evaluation reads, and never of the search or archive code.
+     - ``sizer:cache``, a test that an edit under layout/ changes the key
+       and an edit of the archive code does not.
+   * - 35
+     - The platform's power grid drops a via stack onto each rail where a
+       TopMetal1 stripe crosses it, with a Metal2 landing of 1.93 by 0.29 um
+       centred on the rail. In the trial block it overlapped the lower
+       Metal2 bar of dur_cfgbit_1 (a short to VSS that DRC cannot see) and
+       came 0.195 um from the upper bar (eight M2.b errors).
+     - serious
+     - The template states a Metal2 and Via1 keep-out band 0.43 um deep
+       along each row edge (half the rail width plus M2.b), and the layout
+       procedures refuse Metal2 and Via1 inside it.
+     - ``layout:m2_keepout``, with layout procedure cases at the band's edge
+       and 5 nm inside it, and ``durable:routed``.
+   * - 36
+     - Yosys stops on dur_celem_1's statetable (``Can't resolve wire name
+       IQ``) and ``abc -liberty`` cannot read either Liberty file, so the
+       library cannot be synthesised.
+     - serious
+     - dur_celem_1 is written as a Liberty latch group. A test reads both
+       files as the flow's synthesis does and with OpenSTA.
+     - ``views:liberty_synthesis``
+   * - 37
+     - Figures that cannot be right reached the Liberty files (three-state
+       delays of dur_cfgbit_1 down to -1.1 ns, negative input energies per
+       cycle), and two benches could not fail as written: the pulse train's
+       first-pulse check never fires because D is not at its rail through
+       the first slot, and seu_masked's flip count is judged by nothing.
+     - serious
+     - The characteriser stops on a negative delay or per-cycle energy.
+       A bench withholds a figure that its run could not have failed.
+     - ``char:negative_figures`` and ``bench:cannot_fail``

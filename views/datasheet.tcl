@@ -1,6 +1,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] char cell.tcl]
 source [file join $here liberty_read.tcl]
+source [file join [file dirname $here] access count.tcl]
 
 namespace eval datasheet {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -296,7 +297,7 @@ proc datasheet::row {label values} {
     return "| $label | [join $values { | }] |"
 }
 
-proc datasheet::page {cell sentence spec figures provenance} {
+proc datasheet::page {cell sentence spec figures provenance access} {
     variable cells
     variable corners
     set entry [dict get $cells $cell]
@@ -397,15 +398,55 @@ proc datasheet::page {cell sentence spec figures provenance} {
         set leakage_text "leakage is the stated cell_leakage_power where a file gives one and otherwise the mean of its per-state values"
     }
     lappend lines "" \
-        "Energy is the internal energy of the arc shown, from the internal power table of its input pin, and $leakage_text.\
-            Pin access is not yet counted for either cell." \
+        "Energy is the internal energy of the arc shown, from the internal power table of its input pin, and $leakage_text."
+
+    lappend lines "" \
+        "## Pin access" \
         "" \
+        "A signal pin's access is the number of Metal2 tracks that offer a Via1 crossing free of every other net,\
+            at the worst of the N, FN, FS and S placements on the technology LEF's tracks.\
+            Our cells must offer at least two on every pin, and the kit's cell is counted the same way." \
+        "" \
+        "| Cell | Pin | Metal2 tracks |" \
+        "|---|---|---:|"
+    foreach side [list $cell $kit_cell] {
+        dict for {pin count} [dict get $access $side] {
+            lappend lines "| $side | $pin | $count |"
+        }
+    }
+
+    lappend lines "" \
         "## Source" \
         "" \
         "Our figures come from [dict get $provenance ours] at commit [dict get $provenance commit].\
             They were characterised by char/ on the netlist of `signoff extract` and written by views/liberty.tcl.\
-            The kit's figures come from [dict get $provenance kit]."
+            The kit's figures come from [dict get $provenance kit].\
+            Pin access was counted by access/count.tcl on [dict get $access source] and on the kit's\
+            [dict get $provenance kit_lef]."
     join $lines \n
+}
+
+# PIN ACCESS
+# Returns cell -> pin -> count for our cell and its kit cell, and source ->
+# the words naming the LEF and the commit of the layout it was written from.
+proc datasheet::access_counts {cell lef_folder tech kit_lef} {
+    variable cells
+    variable root
+    set kit_cell [dict get $cells $cell kit]
+    set lef [file join $lef_folder $cell.lef]
+    set options [dict create -tech $tech -tracks {} -rows {}]
+    set result {}
+    foreach {name path} [list $cell $lef $kit_cell $kit_lef] {
+        lassign [access::load $options $path [list $name]] rules tracks rows library
+        set counts [dict get [access::count_lef $rules $tracks $rows $library] $name]
+        if {![dict size $counts]} {
+            error "$path: $name has no signal pin to count"
+        }
+        dict set result $name [dict map {pin entry} $counts {dict get $entry count}]
+    }
+    set script cells/$cell/$cell.magic.tcl
+    dict set result source "[shown_path $lef], written from the layout of $script at commit [commit [list [file join $root $script]]],"
+    return $result
 }
 
 # PROVENANCE
@@ -482,7 +523,8 @@ proc datasheet::write {args} {
     variable root
     variable corners
 
-    set options [dict create -out [file join $root doc datasheets] -cells {} -specs [file join $root cells] -ours {} -kit {}]
+    set options [dict create -out [file join $root doc datasheets] -cells {} -specs [file join $root cells] -ours {} -kit {} \
+        -lef [file join $root build lef] -tech {} -kit_lef {}]
     foreach {option value} $args {
         if {![dict exists $options $option]} {
             error "unknown option $option"
@@ -490,6 +532,15 @@ proc datasheet::write {args} {
         dict set options $option $value
     }
     set libraries [libraries [dict get $options -ours] [dict get $options -kit]]
+    global env
+    foreach {option name} {-tech sg13g2_tech.lef -kit_lef sg13g2_stdcell.lef} {
+        if {[dict get $options $option] eq {}} {
+            if {![info exists env(PDK_ROOT)]} {
+                error "PDK_ROOT is not set"
+            }
+            dict set options $option [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef $name]
+        }
+    }
 
     set first [lindex $corners 0]
     set cells [dict get $options -cells]
@@ -503,7 +554,8 @@ proc datasheet::write {args} {
     set provenance [dict create \
         commit [commit [lmap corner $corners {dict get $libraries $corner ours_file}]] \
         ours [listing [lmap corner $corners {dict get $libraries $corner ours_path}]] \
-        kit [listing [lmap corner $corners {dict get $libraries $corner kit_path}]]]
+        kit [listing [lmap corner $corners {dict get $libraries $corner kit_path}]] \
+        kit_lef [shown_path [dict get $options -kit_lef]]]
     set revisions [lsort -unique [lmap corner $corners {
         lindex [regexp -inline {[0-9][0-9.]*} [optional [dict get $libraries $corner kit] revision {}]] 0
     }]]
@@ -526,7 +578,8 @@ proc datasheet::write {args} {
             error "$spec_path has no opening comment to describe the cell"
         }
         set figures [figures $cell $spec $spec_path $libraries]
-        dict set pages $cell [page $cell $sentence $spec $figures $provenance]
+        set access [access_counts $cell [dict get $options -lef] [dict get $options -tech] [dict get $options -kit_lef]]
+        dict set pages $cell [page $cell $sentence $spec $figures $provenance $access]
     }
 
     set out [dict get $options -out]

@@ -39,6 +39,19 @@ make views      # copy the generated scripts, Liberty and Verilog into the commi
 
 The committed views (`cells/NAME/NAME.magic.tcl`, `lib/`, `verilog/`) are copies made by `make views`, and sign-off checks that they equal the rebuilt ones.
 
+## Parts of the sizing loop
+
+The sizing loop judges each point with four parts, which also run on their own:
+
+| Part | Command | Verdict |
+|---|---|---|
+| Magic extraction | `tclsh extract/extract.tcl GDS CELL FOLDER ?PORT ...?` | netlist with coupling capacitance, read by `extract/reader.tcl` |
+| LVS | `tclsh sizer/lvs.tcl NETLIST CDL CELL FOLDER` | passes only on a unique match with no property or pin error |
+| DRC | `tclsh sizer/drc.tcl GDS CELL FOLDER` | the kit's run_drc.py without density rules, read from its merged database |
+| Pin access | `tclsh access/count.tcl LEF ?MACRO ...?` | Metal2 tracks with a free Via1 crossing per signal pin |
+
+`make parts CELL=NAME` runs all four on one built cell, and each prints its CPU seconds. `make access` counts every cell's pins. The access bench of sign-off runs the same counter, with the floor of two tracks per signal pin.
+
 The test command is `make test`. Its tcltest runner (`tests/all.tcl`) ends with a line "N passed, N failed". A failing case that stands in `signoff/pending` is printed as a listed miss and does not fail the run.
 
 ## Sign-off

@@ -28,8 +28,23 @@ The arcs compared are:
 | S capacitance (fF) | – | 5.05 | – | 4.64 |
 | Leakage (pW) | 212.1 | 246.3 | 905.5 | 1057.0 |
 
-Energy is the internal energy of the arc shown, from the internal power table of its input pin, and leakage is the cell_leakage_power stated in each file. Pin access is not yet counted for either cell.
+Energy is the internal energy of the arc shown, from the internal power table of its input pin, and leakage is the cell_leakage_power stated in each file.
+
+## Pin access
+
+A signal pin's access is the number of Metal2 tracks that offer a Via1 crossing free of every other net, at the worst of the N, FN, FS and S placements on the technology LEF's tracks. Our cells must offer at least two on every pin, and the kit's cell is counted the same way.
+
+| Cell | Pin | Metal2 tracks |
+|---|---|---:|
+| dur_maj3_1 | A | 3 |
+| dur_maj3_1 | B | 2 |
+| dur_maj3_1 | C | 2 |
+| dur_maj3_1 | X | 2 |
+| sg13g2_mux2_1 | A0 | 1 |
+| sg13g2_mux2_1 | A1 | 1 |
+| sg13g2_mux2_1 | S | 1 |
+| sg13g2_mux2_1 | X | 1 |
 
 ## Source
 
-Our figures come from lib/durable_tt_1p20V_25C.lib and lib/durable_ss_1p08V_125C.lib at commit c3fc5a3. They were characterised by char/ on the netlist of `signoff extract` and written by views/liberty.tcl. The kit's figures come from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib (revision 0.1.4).
+Our figures come from lib/durable_tt_1p20V_25C.lib and lib/durable_ss_1p08V_125C.lib at commit c3fc5a3. They were characterised by char/ on the netlist of `signoff extract` and written by views/liberty.tcl. The kit's figures come from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib (revision 0.1.4). Pin access was counted by access/count.tcl on build/lef/dur_maj3_1.lef, written from the layout of cells/dur_maj3_1/dur_maj3_1.magic.tcl at commit 25a9563, and on the kit's $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef.

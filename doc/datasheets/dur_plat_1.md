@@ -31,8 +31,21 @@ The arcs compared are:
 | P capacitance, GATE in the kit (fF) | 4.26 | 2.28 | 4.10 | 2.13 |
 | Leakage (pW) | 199.1 | 368.5 | 1005.3 | 1700.6 |
 
-Energy is the internal energy of the arc shown, from the internal power table of its input pin, and leakage is the cell_leakage_power stated in each file. Pin access is not yet counted for either cell.
+Energy is the internal energy of the arc shown, from the internal power table of its input pin, and leakage is the cell_leakage_power stated in each file.
+
+## Pin access
+
+A signal pin's access is the number of Metal2 tracks that offer a Via1 crossing free of every other net, at the worst of the N, FN, FS and S placements on the technology LEF's tracks. Our cells must offer at least two on every pin, and the kit's cell is counted the same way.
+
+| Cell | Pin | Metal2 tracks |
+|---|---|---:|
+| dur_plat_1 | D | 2 |
+| dur_plat_1 | P | 2 |
+| dur_plat_1 | Q | 2 |
+| sg13g2_dlhq_1 | D | 1 |
+| sg13g2_dlhq_1 | GATE | 1 |
+| sg13g2_dlhq_1 | Q | 1 |
 
 ## Source
 
-Our figures come from lib/durable_tt_1p20V_25C.lib and lib/durable_ss_1p08V_125C.lib at commit c3fc5a3. They were characterised by char/ on the netlist of `signoff extract` and written by views/liberty.tcl. The kit's figures come from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib (revision 0.1.4).
+Our figures come from lib/durable_tt_1p20V_25C.lib and lib/durable_ss_1p08V_125C.lib at commit c3fc5a3. They were characterised by char/ on the netlist of `signoff extract` and written by views/liberty.tcl. The kit's figures come from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib (revision 0.1.4). Pin access was counted by access/count.tcl on build/lef/dur_plat_1.lef, written from the layout of cells/dur_plat_1/dur_plat_1.magic.tcl at commit fe7a644, and on the kit's $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef.
