@@ -1,42 +1,11 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] sizer spec.tcl]
+
 namespace eval char {}
 
 # SPEC
 
-# A spec runs in a safe interpreter with its loops hidden, because a compiled
-# loop with an empty body counts no commands and would pass the command limit.
 proc char::read_spec {path} {
-    if {![file isfile $path]} {
-        error "$path: spec not found"
-    }
-    set chan [open $path r]
-    set script [read $chan]
-    close $chan
-
-    set child [interp create -safe]
-    foreach command {while for foreach lmap after vwait update} {
-        $child hide $command
-    }
-    interp limit $child command -value [expr {[$child eval {info cmdcount}] + 100000}]
-    try {
-        $child eval {set spec {}}
-        if {[catch {$child eval $script} message]} {
-            error "$path: $message"
-        }
-        if {[catch {$child eval {set spec}} spec]} {
-            error "$path: spec is not a plain variable"
-        }
-    } finally {
-        interp delete $child
-    }
-    if {![string is list $spec] || [llength $spec] % 2} {
-        error "$path: spec is not a dict"
-    }
-    foreach key {function inputs outputs arcs load_ff slew_ps} {
-        if {![dict exists $spec $key]} {
-            error "$path: spec has no $key"
-        }
-    }
-    return $spec
+    spec::read_spec $path {function inputs outputs arcs load_ff slew_ps}
 }
 
 # The first comment of a spec names the cell's behaviour in one sentence.

@@ -1,37 +1,6 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here layout.tcl]
-
-# Reads the sizing point from a chosen.tcl in a safe interpreter.
-proc layout::read_point {file} {
-    if {![file readable $file]} {
-        error "layout: no sizing point $file"
-    }
-    set child [interp create -safe]
-
-    # The loops are hidden because a compiled loop with an empty body runs
-    # no commands, so the command limit alone would not stop it.
-    foreach command {while for after vwait update} {
-        $child hide $command
-    }
-    interp limit $child command -value [expr {[$child eval {info cmdcount}] + 100000}]
-    set handle [open $file]
-    set text [read $handle]
-    close $handle
-    if {[catch {$child eval $text} message]} {
-        interp delete $child
-        error "layout: $file does not parse: $message"
-    }
-    if {![$child eval {info exists point}]} {
-        interp delete $child
-        error "layout: $file sets no point"
-    }
-    set point [$child eval {set point}]
-    interp delete $child
-    if {[llength $point] % 2} {
-        error "layout: the point in $file is not a list of names and values"
-    }
-    return $point
-}
+source [file join [file dirname $here] sizer spec.tcl]
 
 # Value of a sizing variable, which the cell's layout must name exactly.
 proc layout::var {name} {
@@ -49,7 +18,7 @@ proc layout::var {name} {
 proc layout::generate {cell_dir template_file point_file out_file} {
     variable point
     namespace eval :: [list source $template_file]
-    set point [read_point $point_file]
+    set point [spec::read_point $point_file]
     set cell [file tail [file normalize $cell_dir]]
     namespace eval ::cell {}
     namespace eval ::cell [list source [file join $cell_dir layout.tcl]]

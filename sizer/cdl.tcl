@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] spec.tcl]
+
 namespace eval cdl {}
 
 # NUMBERS
@@ -15,81 +17,6 @@ proc cdl::split_number {text} {
         return [list $number $suffix]
     }
     return {}
-}
-
-# POINT FILES
-
-# A point file runs in a safe interpreter that keeps only set and list. The
-# command limit alone misses a compiled loop with an empty body (while 1 {}),
-# which counts no commands, and namespaced commands such as
-# ::tcl::unsupported::assemble reach past a hidden global.
-namespace eval cdl {
-    variable command_limit 100000
-}
-
-proc cdl::walk_commands {child namespace} {
-    set commands [$child eval [list info commands ${namespace}::*]]
-    foreach inner [$child eval [list namespace children $namespace]] {
-        lappend commands {*}[walk_commands $child $inner]
-    }
-    return $commands
-}
-
-proc cdl::sandbox {} {
-    variable command_limit
-    set child [interp create -safe]
-    set namespaced [walk_commands $child ::tcl]
-    foreach namespace [$child eval {namespace children ::}] {
-        if {$namespace ne "::tcl"} {
-            $child eval [list namespace delete $namespace]
-        }
-    }
-
-    # the hidden info ensemble still needs ::tcl::info
-    foreach command $namespaced {
-        if {![string match ::tcl::info::* $command]} {
-            $child eval [list rename $command {}]
-        }
-    }
-    foreach command [$child eval {info commands}] {
-        if {$command ni {set list}} {
-            $child hide $command
-        }
-    }
-    interp limit $child command -value [expr {[$child invokehidden info cmdcount] + $command_limit}]
-    return $child
-}
-
-proc cdl::read_point {path} {
-    if {![file isfile $path]} {
-        error "$path: point file not found"
-    }
-    set chan [open $path r]
-    set script [read $chan]
-    close $chan
-
-    set child [sandbox]
-    try {
-        if {[catch {$child eval $script} message]} {
-            error "$path: $message"
-        }
-        if {![$child invokehidden info exists point]} {
-            error "$path: does not set point"
-        }
-        if {[catch {$child eval {set point}} point]} {
-            error "$path: point is not a plain variable"
-        }
-    } finally {
-        interp delete $child
-    }
-
-    if {![string is list $point] || [llength $point] % 2} {
-        error "$path: point is not a dict of even length"
-    }
-    if {[dict size $point] * 2 != [llength $point]} {
-        error "$path: point repeats a key"
-    }
-    return $point
 }
 
 # SOURCE SCAN
@@ -250,7 +177,7 @@ proc cdl::main {arguments} {
     lassign $arguments source pointFile out
 
     try {
-        set point [read_point $pointFile]
+        set point [spec::read_point $pointFile]
         if {![file isfile $source]} {
             error "$source: source file not found"
         }

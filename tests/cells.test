@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root sizer cdl.tcl]
+source [file join $root sizer spec.tcl]
 
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] cells-test-[pid]]
 file delete -force $scratch
@@ -13,41 +13,6 @@ set spec_keys {function inputs outputs state load_ff slew_ps bounds grid arcs ch
 set optional_keys {constraints pulse}  ;# sequential cells, pulse generators
 
 # CHECKS
-
-# A compiled loop with an empty body counts no commands, so the loop and wait
-# commands are hidden as well as the count being limited.
-proc read_spec {path} {
-    if {![file isfile $path]} {
-        error "$path: file not found"
-    }
-    set chan [open $path r]
-    set script [read $chan]
-    close $chan
-
-    set child [interp create -safe]
-    foreach command {while for foreach lmap after vwait update} {
-        $child hide $command
-    }
-    interp limit $child command -value [expr {[$child eval {info cmdcount}] + 100000}]
-    try {
-        $child eval {set spec {}}
-        if {[catch {$child eval $script} message]} {
-            error "$path: $message"
-        }
-        if {![$child eval {info exists spec}]} {
-            error "$path: does not set spec"
-        }
-        if {[catch {$child eval {set spec}} spec]} {
-            error "$path: spec is not a plain variable"
-        }
-    } finally {
-        interp delete $child
-    }
-    if {![string is list $spec] || [llength $spec] % 2} {
-        error "$path: spec is not a dict"
-    }
-    return $spec
-}
 
 proc missing_files {directory files} {
     set missing {}
@@ -162,46 +127,51 @@ proc scratch_spec {name text} {
 # CHECKS ON SCRATCH CELLS
 
 test cells-1.1 {a spec with every key and a point on its grid passes} -body {
-    set spec [read_spec [scratch_spec good $good_spec]]
+    set spec [spec::read_spec [scratch_spec good $good_spec]]
     set point {wn 0.74 order ba}
     list [key_problems $spec] [grid_problems $spec $point] [off_grid $spec $point]
 } -result {{} {} {}}
 
 test cells-1.2 {a spec without one key fails} -body {
-    key_problems [read_spec [scratch_spec no-seed [string map {{dict set spec seed 1} {}} $good_spec]]]
+    key_problems [spec::read_spec [scratch_spec no-seed [string map {{dict set spec seed 1} {}} $good_spec]]]
 } -result {{no seed}}
 
 test cells-1.3 {a spec with a key of no meaning fails} -body {
-    key_problems [read_spec [scratch_spec extra "$good_spec\ndict set spec evaluation 4\n"]]
+    key_problems [spec::read_spec [scratch_spec extra "$good_spec\ndict set spec evaluation 4\n"]]
 } -result {{unknown key evaluation}}
 
 test cells-1.3.1 {an optional key such as constraints is accepted} -body {
-    key_problems [read_spec [scratch_spec optional "$good_spec\ndict set spec constraints {{D P fall setup}}\n"]]
+    key_problems [spec::read_spec [scratch_spec optional "$good_spec\ndict set spec constraints {{D P fall setup}}\n"]]
 } -result {}
 
 test cells-1.4 {a spec file that does not run fails} -body {
-    read_spec [scratch_spec garbled "dict set spec grid \{wn \{0.52\}\n"]
+    spec::read_spec [scratch_spec garbled "dict set spec grid \{wn \{0.52\}\n"]
 } -returnCodes error -match glob -result {*garbled/spec.tcl: missing close-brace}
 
 test cells-1.5 {a missing spec file fails} -body {
-    read_spec [file join $scratch absent spec.tcl]
-} -returnCodes error -match glob -result {*absent/spec.tcl: file not found}
+    spec::read_spec [file join $scratch absent spec.tcl]
+} -returnCodes error -match glob -result {*absent/spec.tcl: spec file not found}
 
 test cells-1.6 {an endless loop in a spec fails at once} -body {
-    read_spec [scratch_spec endless "$good_spec\nwhile 1 {}\n"]
+    spec::read_spec [scratch_spec endless "$good_spec\nwhile 1 {}\n"]
 } -returnCodes error -match glob -result {*endless/spec.tcl: invalid command name "while"}
 
 test cells-1.7 {a spec past the command limit fails} -body {
-    read_spec [scratch_spec recursive "$good_spec\nproc again {} {tailcall again}\nagain\n"]
-} -returnCodes error -match glob -result {*recursive/spec.tcl: command count limit exceeded}
+    set filler [string repeat "set filler 0\n" [expr {$spec::command_limit * 101 / 100}]]
+    spec::read_spec [scratch_spec long "$good_spec\n$filler"]
+} -returnCodes error -match glob -result {*long/spec.tcl: command count limit exceeded}
+
+test cells-1.7.1 {a spec that recurses without end fails} -body {
+    spec::read_spec [scratch_spec recursive "$good_spec\nproc again {} {tailcall again}\nagain\n"]
+} -returnCodes error -match glob -result {*recursive/spec.tcl: invalid command name "proc"}
 
 test cells-1.8 {a chosen variable missing from the grid fails} -body {
-    set spec [read_spec [scratch_spec good $good_spec]]
+    set spec [spec::read_spec [scratch_spec good $good_spec]]
     grid_problems $spec {wn 0.74 order ba nf 1}
 } -result {{nf is not on the grid}}
 
 test cells-1.9 {a grid variable missing from the point fails} -body {
-    set spec [read_spec [scratch_spec good $good_spec]]
+    set spec [spec::read_spec [scratch_spec good $good_spec]]
     grid_problems $spec {wn 0.74}
 } -result {{order is not chosen}}
 
@@ -214,17 +184,17 @@ test cells-1.11 {a variable with no values fails} -body {
 } -result {{wn has no values}}
 
 test cells-1.12 {a value just off the grid fails, on either side} -body {
-    set spec [read_spec [scratch_spec good $good_spec]]
+    set spec [spec::read_spec [scratch_spec good $good_spec]]
     list [off_grid $spec {wn 0.7400001 order ba}] [off_grid $spec {wn 0.7399999 order ba}]
 } -result {wn=0.7400001 wn=0.7399999}
 
 test cells-1.13 {a value written with another number of digits is on the grid} -body {
-    set spec [read_spec [scratch_spec good $good_spec]]
+    set spec [spec::read_spec [scratch_spec good $good_spec]]
     off_grid $spec {wn 0.740 order ba}
 } -result {}
 
 test cells-1.14 {an order that is not an alternative fails} -body {
-    set spec [read_spec [scratch_spec good $good_spec]]
+    set spec [spec::read_spec [scratch_spec good $good_spec]]
     off_grid $spec {wn 0.74 order abc}
 } -result {order=abc}
 
@@ -235,16 +205,20 @@ test cells-1.15 {missing files are named} -body {
 } -result {dur_none_1.cdl layout.tcl loop.log}
 
 test cells-1.16 {a spec that is not a dict fails} -body {
-    read_spec [scratch_spec odd "set spec {function}\n"]
-} -returnCodes error -match glob -result {*odd/spec.tcl: spec is not a dict}
+    spec::read_spec [scratch_spec odd "set spec {function}\n"]
+} -returnCodes error -match glob -result {*odd/spec.tcl: spec is not a dict of even length}
 
 test cells-1.17 {a spec held in an array fails} -body {
-    read_spec [scratch_spec array "unset spec\nset spec(grid) {wn 0.74}\n"]
+    spec::read_spec [scratch_spec array "set spec(grid) {wn 0.74}\n"]
 } -returnCodes error -match glob -result {*array/spec.tcl: spec is not a plain variable}
 
-test cells-1.18 {a spec file that unsets spec fails} -body {
-    read_spec [scratch_spec unset "unset spec\n"]
-} -returnCodes error -match glob -result {*unset/spec.tcl: does not set spec}
+test cells-1.18 {a spec file that sets no spec fails} -body {
+    spec::read_spec [scratch_spec no-spec "set grid {wn 0.74}\n"]
+} -returnCodes error -match glob -result {*no-spec/spec.tcl: does not set spec}
+
+test cells-1.19 {a spec file that unsets spec fails} -body {
+    spec::read_spec [scratch_spec unset "unset spec\n"]
+} -returnCodes error -match glob -result {*unset/spec.tcl: invalid command name "unset"}
 
 # REAL CELLS
 
@@ -267,15 +241,15 @@ foreach path $chosen {
     } -result {}
 
     test cells-4.$name "$name: spec.tcl holds every key and no other" -body {
-        key_problems [read_spec [file join $directory spec.tcl]]
+        key_problems [spec::read_spec [file join $directory spec.tcl]]
     } -result {}
 
     test cells-5.$name "$name: the grid names exactly the chosen variables" -body {
-        grid_problems [read_spec [file join $directory spec.tcl]] [cdl::read_point $path]
+        grid_problems [spec::read_spec [file join $directory spec.tcl]] [spec::read_point $path]
     } -result {}
 
     test cells-6.$name "$name: every chosen value lies on the grid" -body {
-        off_grid [read_spec [file join $directory spec.tcl]] [cdl::read_point $path]
+        off_grid [spec::read_spec [file join $directory spec.tcl]] [spec::read_point $path]
     } -result {}
 }
 

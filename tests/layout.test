@@ -480,32 +480,32 @@ test layout-7.12 {Metal2 width 5 nm short is refused} -body {
 # SIZING POINTS
 
 test layout-8.1 {a point file is read} -body {
-    layout::read_point [case inv chosen.tcl]
+    spec::read_point [case inv chosen.tcl]
 } -result {wn 0.50 wp 0.80}
 
 test layout-8.2 {a missing point file fails} -body {
-    outcome {layout::read_point [case points absent.tcl]}
-} -result "layout: no sizing point [case points absent.tcl]"
+    outcome {spec::read_point [case points absent.tcl]}
+} -result "[case points absent.tcl]: point file not found"
 
 test layout-8.3 {a garbled point file fails} -body {
-    outcome {layout::read_point [case points garbled.tcl]}
-} -match glob -result "layout: [case points garbled.tcl] does not parse: *"
+    outcome {spec::read_point [case points garbled.tcl]}
+} -result "[case points garbled.tcl]: missing close-brace"
 
 test layout-8.4 {a point file that runs a program fails} -body {
-    outcome {layout::read_point [case points unsafe.tcl]}
-} -result "layout: [case points unsafe.tcl] does not parse: invalid command name \"exec\""
+    outcome {spec::read_point [case points unsafe.tcl]}
+} -result "[case points unsafe.tcl]: invalid command name \"exec\""
 
 test layout-8.5 {a file without a point fails} -body {
-    outcome {layout::read_point [case points no_point.tcl]}
-} -result "layout: [case points no_point.tcl] sets no point"
+    outcome {spec::read_point [case points no_point.tcl]}
+} -result "[case points no_point.tcl]: does not set point"
 
 test layout-8.6 {a point with an odd list fails} -body {
-    outcome {layout::read_point [case points odd.tcl]}
-} -result "layout: the point in [case points odd.tcl] is not a list of names and values"
+    outcome {spec::read_point [case points odd.tcl]}
+} -result "[case points odd.tcl]: point is not a dict of even length"
 
 test layout-8.7 {a point file that never ends fails} -body {
-    outcome {layout::read_point [case points endless.tcl]}
-} -result "layout: [case points endless.tcl] does not parse: invalid command name \"while\""
+    outcome {spec::read_point [case points endless.tcl]}
+} -result "[case points endless.tcl]: invalid command name \"while\""
 
 test layout-8.8 {a variable missing from the point or not a number fails} -body {
     set layout::point {wn 0.50 wp 0.8u}

@@ -1,0 +1,1 @@
+set spec(grid) {wn {0.52 0.74}}

@@ -1,0 +1,1 @@
+dict set point wn 0.74

@@ -1,0 +1,2 @@
+dict set spec seed 1
+while 1 {}

@@ -1,0 +1,2 @@
+set point {wn 0.74}
+set wp $wp

@@ -1,0 +1,2 @@
+# Y is the inverse of A
+set grid {wn {0.52 0.74}}

@@ -1,0 +1,1 @@
+set spec {function}

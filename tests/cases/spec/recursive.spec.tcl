@@ -1,0 +1,3 @@
+dict set spec seed 1
+proc again {} {again}
+again
