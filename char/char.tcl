@@ -10,14 +10,14 @@ namespace eval char {
 # PLAN
 # What one session measures, from the spec's function, arcs and constraints.
 
-proc char::plan {cell spec run_folder netlist} {
+proc char::plan {cell spec run_folder netlist {grid_override {}}} {
     set relative [relative_path $netlist $run_folder]
     if {[dict exists $spec pulse]} {
-        return [pulse_plan $cell $spec $relative]
+        return [pulse_plan $cell $spec $relative $grid_override]
     }
     set model [model $spec]
     set paths [reachable $model]
-    set grid [grid $cell]
+    set grid [grid $cell 0 $grid_override]
 
     set arcs {}
     foreach arc [dict get $spec arcs] {
@@ -74,7 +74,7 @@ proc char::floats {output model state} {
 }
 
 # A pulse generator has no static function: CK rises from rest and P pulses.
-proc char::pulse_plan {cell spec relative} {
+proc char::pulse_plan {cell spec relative {grid_override {}}} {
     set inputs [dict get $spec inputs]
     set outputs [dict get $spec outputs]
     set arcs [dict get $spec arcs]
@@ -83,7 +83,7 @@ proc char::pulse_plan {cell spec relative} {
         error "$cell: a pulse generator has one input, one output and one rising arc from the input"
     }
     set model [dict create inputs $inputs outputs $outputs nodes {} functions {} enables {}]
-    dict create model $model grid [grid $cell 1] pulse 1 netlist_path $relative
+    dict create model $model grid [grid $cell 1 $grid_override] pulse 1 netlist_path $relative
 }
 
 proc char::relative_path {path folder} {
@@ -213,7 +213,9 @@ proc char::picoseconds {seconds} {
 # SESSION
 
 # Options name other files than the project's, for tests: -spec, -netlist,
-# -folder (the run folder) and -init (the .spiceinit to copy).
+# -folder (the run folder) and -init (the .spiceinit to copy). -grid replaces
+# parts of the kit's grid (see char::grid), as the sizing loop does to
+# measure at one slew and load.
 proc char::session {cell corner_name args} {
     variable root
     variable watchdog
@@ -221,7 +223,8 @@ proc char::session {cell corner_name args} {
         -spec [file join $root cells $cell spec.tcl] \
         -netlist [file join $root build extracted $cell.spice] \
         -folder [file join $root build char $cell $corner_name] \
-        -init [file join $root .spiceinit]] $args]
+        -init [file join $root .spiceinit] \
+        -grid {}] $args]
     set corner [corner $corner_name]
     set spec [read_spec [dict get $options -spec]]
     set netlist [dict get $options -netlist]
@@ -237,7 +240,7 @@ proc char::session {cell corner_name args} {
     }
     file copy $init [file join $folder .spiceinit]
 
-    set plan [plan $cell $spec $folder $netlist]
+    set plan [plan $cell $spec $folder $netlist [dict get $options -grid]]
     lassign [deck $cell $corner $plan $netlist] text names
     set chan [open [file join $folder deck.sp] w]
     puts -nonewline $chan $text
@@ -245,21 +248,38 @@ proc char::session {cell corner_name args} {
 
     set wall [clock milliseconds]
     set script "ngspice -b deck.sp > ngspice.log 2>&1; status=\$?; times; exit \$status"
-    set status [catch {exec -ignorestderr timeout $watchdog bash -c "cd [list $folder] && $script"} output]
+    set status [catch {exec -ignorestderr timeout $watchdog bash -c "cd [list $folder] && $script"} output details]
     set wall [expr {([clock milliseconds] - $wall) / 1000.0}]
+
+    # Error codes tell the sizing loop a tool failure, which stops it, from
+    # a measurement that failed on the point, which rejects the point.
+    if {$status} {
+        set code [dict get $details -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] in {124 137}} {
+            return -code error -errorcode {TOOL WATCHDOG} \
+                "$cell $corner_name: ngspice passed its watchdog of $watchdog s; see [file join $folder ngspice.log]"
+        }
+        return -code error -errorcode {TOOL CRASH} \
+            "$cell $corner_name: ngspice failed ([lindex [split $output \n] end]); see [file join $folder ngspice.log]"
+    }
     set cpu [child_seconds $output]
     set chan [open [file join $folder ngspice.log] r]
     set log [read $chan]
     close $chan
-    if {$status} {
-        error "$cell $corner_name: ngspice failed ([lindex [split $output \n] end]); see [file join $folder ngspice.log]"
-    }
     set errors [log_errors $log]
     if {[llength $errors]} {
-        error "$cell $corner_name: ngspice reported [llength $errors] errors, first: [lindex $errors 0]"
+        # A failed measure leaves its dependent lets and prints without a
+        # value too, so those errors go with it. An abort or a setup error
+        # is the tool's.
+        set hard [lsearch -all -inline -regexp -nocase $errors \
+            {^fatal|timestep too small|aborted|no such command|unable to open|undefined parameter|valid modelname}]
+        set measures [lsearch -all -inline -regexp -nocase $errors {^error:\s*measure\y|^meas .* failed!$}]
+        set code [expr {[llength $measures] && ![llength $hard] ? {CHAR MEASURE} : {TOOL FAILED ngspice}}]
+        return -code error -errorcode $code \
+            "$cell $corner_name: ngspice reported [llength $errors] errors, first: [lindex $errors 0]"
     }
     if {[catch {read_values $log $names} values]} {
-        error "$cell $corner_name: $values"
+        return -code error -errorcode {CHAR MEASURE} "$cell $corner_name: $values"
     }
     set figures [figures $cell $corner $plan $values]
     set transients [dict get $values session.transients]

@@ -48,7 +48,9 @@ namespace eval char {
     variable pulse_load_points {0 1 2 3}
 }
 
-proc char::grid {cell {pulse 0}} {
+# An override replaces any of slews, loads and constraint_slews (in seconds
+# and farads). An empty constraint_slews leaves the constraints unmeasured.
+proc char::grid {cell {pulse 0} {override {}}} {
     variable table_points
     variable constraint_points
     variable pulse_load_points
@@ -69,11 +71,32 @@ proc char::grid {cell {pulse 0}} {
     }
 
     set drive [drive $cell]
-    dict create \
+    set grid [dict create \
         slews [lmap at $table_points {expr {[lindex $slews $at] * 1e-9}}] \
         loads [lmap at [expr {$pulse ? $pulse_load_points : $table_points}] {expr {[lindex $loads $at] * $drive * 1e-12}}] \
         constraint_slews [lmap at $constraint_points {expr {[lindex $constraint_slews $at] * 1e-9}}] \
-        max_slew [expr {[lindex $slews end] * 1e-9}]
+        max_slew [expr {[lindex $slews end] * 1e-9}]]
+    dict merge $grid [grid_override $override]
+}
+
+proc char::grid_override {override} {
+    if {![string is list $override] || [llength $override] % 2} {
+        error "grid override '$override' is not a dict"
+    }
+    dict for {key values} $override {
+        if {$key ni {slews loads constraint_slews}} {
+            error "grid override: unknown key '$key' (slews, loads or constraint_slews)"
+        }
+        if {$key ne "constraint_slews" && ![llength $values]} {
+            error "grid override: $key is empty"
+        }
+        foreach value $values {
+            if {![regexp {^\+?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value] || $value <= 0} {
+                error "grid override: $key holds '$value', not a positive number"
+            }
+        }
+    }
+    return $override
 }
 
 # Drive strength from the name's suffix (dur_pgen_2 is 2).

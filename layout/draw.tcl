@@ -43,9 +43,8 @@ proc run_magic {folder cell} {
     }
 }
 
-proc draw {cell} {
+proc draw {cell folder gds_out lef_out} {
     global root env
-    set folder [file join $root build cells $cell]
     set script [file join $folder $cell.magic.tcl]
     if {![file isfile $script]} {
         fail "no generated script $script"
@@ -72,16 +71,37 @@ proc draw {cell} {
 
     # build views
     # Magic's LEF is left in the cell folder, and the build LEF is written from the final GDS instead.
-    file mkdir [file join $root build gds]
-    file copy -force $gds [file join $root build gds $cell.gds]
-    if {[catch {exec [info nameofexecutable] [file join $root views lef.tcl] $cell} message]} {
+    if {[file normalize $gds_out] ne [file normalize $gds]} {
+        file mkdir [file dirname $gds_out]
+        file copy -force $gds $gds_out
+    }
+    if {$lef_out eq {}} {
+        return
+    }
+    if {[catch {exec [info nameofexecutable] [file join $root views lef.tcl] \
+            -gds $gds_out -ports $script -out $lef_out $cell} message]} {
         regsub {\n?child process exited abnormally$} $message {} message
         fail "$cell: $message"
     }
 }
 
-if {[llength $argv] != 1} {
-    puts stderr "usage: tclsh layout/draw.tcl CELL"
+# COMMAND LINE
+# An empty -lef leaves the LEF unwritten.
+set usage "usage: tclsh layout/draw.tcl ?-folder DIR? ?-gds FILE? ?-lef FILE? CELL"
+if {[llength $argv] % 2 != 1} {
+    puts stderr $usage
     exit 2
 }
-draw [lindex $argv 0]
+set cell [lindex $argv end]
+set options [dict create \
+    -folder [file join $root build cells $cell] \
+    -gds [file join $root build gds $cell.gds] \
+    -lef [file join $root build lef $cell.lef]]
+foreach {option value} [lrange $argv 0 end-1] {
+    if {![dict exists $options $option]} {
+        puts stderr "draw: unknown option '$option'\n$usage"
+        exit 2
+    }
+    dict set options $option $value
+}
+draw $cell [dict get $options -folder] [dict get $options -gds] [dict get $options -lef]
