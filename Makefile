@@ -4,17 +4,17 @@ TCLSH ?= tclsh
 SIGNOFF ?= signoff
 CONFIG := signoff/durable.toml
 
-LAYOUT_SOURCES := layout/layout.tcl layout/emit.tcl layout/draw.tcl layout/psd_bands.py template/sg13g2.tcl
+LAYOUT_SOURCES := layout/layout.tcl layout/emit.tcl layout/draw.tcl layout/psd_bands.py template/sg13g2.tcl sizer/spec.tcl
 LEF_SOURCES := views/lef.tcl views/gds_shapes.py
 
-.PHONY: all cells test tests signoff views template clean extract char views-build timing parts access
+.PHONY: all cells test tests signoff views template clean extract char views-build timing parts access size
 
 # Cells with a generated Liberty entry and Verilog model
 CHAR_CELLS := dur_maj3_1 dur_celem_1 dur_plat_1 dur_pgen_2 dur_cfgbit_1
 CORNERS := tt ss
 WORKERS ?= $(shell nproc 2> /dev/null || echo 1)
 LIBS := build/lib/durable_tt_1p20V_25C.lib build/lib/durable_ss_1p08V_125C.lib
-CHAR_SOURCES := char/cell.tcl char/corners.tcl char/deck.tcl char/measure.tcl char/char.tcl char/run.tcl \
+CHAR_SOURCES := sizer/spec.tcl char/cell.tcl char/corners.tcl char/deck.tcl char/measure.tcl char/char.tcl char/run.tcl \
 	views/liberty_read.tcl .spiceinit
 
 all: cells views-build
@@ -28,7 +28,7 @@ build/cells/$(1)/$(1).magic.tcl: cells/$(1)/layout.tcl cells/$(1)/chosen.tcl $(L
 build/gds/$(1).gds build/lef/$(1).lef &: build/cells/$(1)/$(1).magic.tcl $(LEF_SOURCES)
 	$(TCLSH) layout/draw.tcl $(1)
 
-build/cdl/$(1).cdl: cells/$(1)/$(1).cdl cells/$(1)/chosen.tcl sizer/cdl.tcl
+build/cdl/$(1).cdl: cells/$(1)/$(1).cdl cells/$(1)/chosen.tcl sizer/cdl.tcl sizer/spec.tcl
 	$(TCLSH) sizer/cdl.tcl cells/$(1)/$(1).cdl cells/$(1)/chosen.tcl $$@
 
 cells: build/gds/$(1).gds build/lef/$(1).lef build/cdl/$(1).cdl
@@ -63,7 +63,7 @@ build/lib/durable_tt_1p20V_25C.lib: $(LIB_SOURCES)
 build/lib/durable_ss_1p08V_125C.lib: $(LIB_SOURCES)
 	$(TCLSH) views/liberty.tcl ss $@ $(CHAR_CELLS)
 
-build/verilog/%.v: build/lib/durable_tt_1p20V_25C.lib cells/%/spec.tcl views/verilog.tcl views/liberty_read.tcl
+build/verilog/%.v: build/lib/durable_tt_1p20V_25C.lib cells/%/spec.tcl views/verilog.tcl views/liberty_read.tcl sizer/spec.tcl
 	$(TCLSH) views/verilog.tcl build/lib/durable_tt_1p20V_25C.lib $* $@
 
 views-build: $(LIBS) $(foreach cell,$(CHAR_CELLS),build/verilog/$(cell).v)
@@ -106,19 +106,28 @@ views: cells views-build
 	cp $(LIBS) lib/
 	$(TCLSH) views/datasheet.tcl $(DATASHEET_CELLS)
 
+# SIZING LOOP
+# Rewrites cells/$(CELL)/chosen.tcl and loop.log. Evaluations are cached in
+# build/size/cache under a digest of everything they read.
+MODE ?= sweep
+size:
+	@test -n "$(CELL)" || { echo "make size: give CELL=NAME"; exit 2; }
+	$(TCLSH) sizer/loop.tcl -cell $(CELL) -mode $(MODE) -workers $(WORKERS)
+
 # SIZING LOOP PARTS
 # One run of each part on one built cell, each printing its CPU seconds.
-CELL ?= dur_maj3_1
-parts: build/gds/$(CELL).gds build/lef/$(CELL).lef build/cdl/$(CELL).cdl
-	@rm -rf build/parts/$(CELL) && mkdir -p build/parts/$(CELL)
-	$(TCLSH) extract/extract.tcl build/gds/$(CELL).gds $(CELL) build/parts/$(CELL)/extract \
-		$$(sed -n 's/^\.[Ss][Uu][Bb][Cc][Kk][Tt] $(CELL) //p' build/cdl/$(CELL).cdl)
-	$(TCLSH) sizer/lvs.tcl build/parts/$(CELL)/extract/$(CELL).spice build/cdl/$(CELL).cdl $(CELL) build/parts/$(CELL)/lvs
-	$(TCLSH) access/count.tcl build/lef/$(CELL).lef
-	$(TCLSH) sizer/drc.tcl build/gds/$(CELL).gds $(CELL) build/parts/$(CELL)/drc
+PART_CELL = $(or $(CELL),dur_maj3_1)
+parts: build/gds/$(PART_CELL).gds build/lef/$(PART_CELL).lef build/cdl/$(PART_CELL).cdl
+	@rm -rf build/parts/$(PART_CELL) && mkdir -p build/parts/$(PART_CELL)
+	$(TCLSH) extract/extract.tcl build/gds/$(PART_CELL).gds $(PART_CELL) build/parts/$(PART_CELL)/extract \
+		$$(sed -n 's/^\.[Ss][Uu][Bb][Cc][Kk][Tt] $(PART_CELL) //p' build/cdl/$(PART_CELL).cdl)
+	$(TCLSH) sizer/lvs.tcl build/parts/$(PART_CELL)/extract/$(PART_CELL).spice build/cdl/$(PART_CELL).cdl \
+		$(PART_CELL) build/parts/$(PART_CELL)/lvs
+	$(TCLSH) access/count.tcl build/lef/$(PART_CELL).lef
+	$(TCLSH) sizer/drc.tcl build/gds/$(PART_CELL).gds $(PART_CELL) build/parts/$(PART_CELL)/drc
 
-access: $(foreach cell,$(CELLS),build/lef/$(cell).lef)
-	$(TCLSH) access/bench.tcl $^
+access: $(foreach cell,$(CELLS),build/lef/$(cell).lef build/extracted/$(cell).spice)
+	$(TCLSH) access/bench.tcl $(foreach cell,$(CELLS),-netlist build/extracted/$(cell).spice build/lef/$(cell).lef)
 
 template:
 	$(TCLSH) template/derive.tcl -out template/sg13g2.tcl

@@ -8,8 +8,10 @@ dict set spec state {}
 dict set spec load_ff 10
 dict set spec slew_ps 100
 
-# BOUNDS (tt, after extraction)
-dict set spec bounds {delay_ps 180 energy_fj 20 area_um2 18.2}
+# BOUNDS (after extraction)
+# The ss delay bound is the tt bound scaled by the ss to tt delay ratio of
+# the kit's sg13g2_mux2_1 at this slew and load (232.3 over 160.2 ps).
+dict set spec bounds {delay_ps {tt 180 ss 260} energy_fj 20 area_um2 18.2}
 
 # SEARCH GRID
 # nf is the finger count of the output inverter, each finger at the row

@@ -1,0 +1,1 @@
+set point {a 2 b 2}
