@@ -147,22 +147,39 @@ proc loop::archive_point {name record} {
 # LOG
 # One Tcl list a line, so that the log can be read back by read_log.
 
+proc loop::one_line {text} {
+    string trim [regsub -all {\s+} $text { }]
+}
+
+# A spec writes its grid over several lines, so nested lists are rebuilt.
+proc loop::flat_dict {value} {
+    set flat {}
+    dict for {key item} $value {
+        lappend flat $key [list {*}$item]
+    }
+    return $flat
+}
+
 proc loop::log_lines {cell spec mode commit evaluated records archive chosen} {
     set lines [list \
         [list commit $commit] \
         [list cell $cell] \
         [list mode $mode] \
         [list seed [dict get $spec seed]] \
-        [list grid [dict get $spec grid]] \
-        [list choice [dict get $spec choice]] \
-        [list bounds [dict get $spec bounds]]]
+        [list grid [flat_dict [dict get $spec grid]]] \
+        [list choice [one_line [dict get $spec choice]]] \
+        [list bounds [flat_dict [dict get $spec bounds]]]]
     foreach name $evaluated {
         set record [dict get $records $name]
-        set line [list point $name [dict get $record point] [dict get $record verdict] [dict get $record reason]]
+        set line [list point $name [dict get $record point] [dict get $record verdict] \
+            [one_line [dict get $record reason]]]
         foreach key {figures area_um2 access pins wiring_ff drc lvs cpu} {
             if {[dict exists $record $key]} {
                 lappend line $key [dict get $record $key]
             }
+        }
+        if {[string first \n $line] >= 0} {
+            fail "$name: its record does not fit on one line of the log"
         }
         lappend lines $line
     }
