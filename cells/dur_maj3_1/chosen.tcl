@@ -1,1 +1,2 @@
-set point {wn 0.74 wp 1.12 nf 1}
+# Written by sizer/loop.tcl: p0003 of loop.log.
+set point {wn 0.52 wp 1.12 nf 1}

@@ -49,7 +49,7 @@ box 4.000um 3.700um 4.160um 3.860um
 paint nsc
 box -0.240um 1.750um 4.560um 4.170um
 paint nwell
-box 0.465um 0.500um 4.135um 1.240um
+box 0.465um 0.500um 4.135um 1.020um
 paint ndiff
 box 0.465um 2.100um 4.135um 3.220um
 paint pdiff
@@ -191,11 +191,9 @@ box 1.775um 2.395um 2.065um 2.605um
 paint m1
 box 1.820um 2.400um 2.020um 2.600um
 paint v1
-box 0.585um 0.620um 0.745um 0.780um
+box 0.585um 0.680um 0.745um 0.840um
 paint ndc
-box 0.585um 0.960um 0.745um 1.120um
-paint ndc
-box 0.585um 0.570um 0.745um 1.170um
+box 0.585um 0.630um 0.745um 0.890um
 paint m1
 box 0.585um 2.240um 0.745um 2.400um
 paint pdc
@@ -205,7 +203,7 @@ box 0.585um 2.920um 0.745um 3.080um
 paint pdc
 box 0.585um 2.190um 0.745um 3.130um
 paint m1
-box 0.585um 0.570um 0.745um 3.130um
+box 0.585um 0.630um 0.745um 3.130um
 paint m1
 box 0.585um 1.155um 1.720um 1.365um
 paint m1
