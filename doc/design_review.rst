@@ -84,9 +84,13 @@ placement scripts. Findings 1, 2 and 9 come from reasoning, and findings 4, 6,
        ``string is double -strict``. A crash or watchdog time-out stops the
        run. An empty archive makes ``make size`` exit non-zero and leaves
        ``chosen.tcl`` unchanged.
-     - ``sizer:loop``, with canned logs for an empty value, a failed measure,
-       a missing corner, a tool past its watchdog and a grid with no feasible
-       point.
+     - ``tests/evaluate.test``: canned ngspice logs with an empty value, a
+       failed measurement and a log that stops before its measurements
+       (evaluate-2.2 to evaluate-2.4), a missing corner and an empty figure
+       (evaluate-3.1, evaluate-3.2), and ngspice past its watchdog or
+       aborted (evaluate-2.5, evaluate-2.9). Case loop-3.1 of
+       ``tests/loop.test`` runs a grid with no feasible point, and loop-3.2 a
+       tool error that stops the run.
    * - 5
      - ORFS calls ``remove_buffers`` in global placement, which deletes every
        cell whose Liberty function is a buffer. In dur_sbox that removes every
@@ -362,7 +366,10 @@ ngspice. Findings 22, 23, 27 and 28 come from reading.
        compared with the choice rule applied to the sweep's front.
      - ``proof:broken_variants`` (a search that returns its first point and
        an archive that keeps dominated points must both fail),
-       ``proof:dur_maj3_1``, ``proof:dur_rmux2_1`` and ``sizer:pareto``.
+       ``proof:dur_maj3_1`` and ``proof:dur_rmux2_1``. The archive's own
+       cases are in ``tests/pareto.test``. The committed sweep of dur_maj3_1
+       has 12 points of which 3 are on the front, and every nf = 2 point is
+       dominated.
    * - 24
      - With default options run_drc.py fails the kit's own sg13g2_mux2_1 on
        the whole-chip density rules, so every point would be rejected. It
@@ -423,8 +430,10 @@ ngspice. Findings 22, 23, 27 and 28 come from reading.
        the one-thread setting.
      - moderate
      - The runner copies the project's ``.spiceinit`` into every run folder.
-     - ``sizer:spiceinit``, a deck run in a build subfolder with an empty
-       HOME.
+     - Case char-5.1 of ``tests/char.test`` (a session in a build
+       subfolder with an empty HOME) and evaluate-6.5 of
+       ``tests/evaluate.test`` (every evaluation folder gets the project's
+       ``.spiceinit``).
 
 Fifth review
 ------------
@@ -465,7 +474,9 @@ reading the plan and the work items drawn from those runs, and findings 35 to
        both corners. Rows with samples run on archive members in the order
        of the choice rule before anything is committed. Loads are sized
        first and their chosen points are part of the generator's cache key.
-     - ``sizer:loop``. Until the loop exists, the committed point of
+     - ``sizer:row_bounds`` and ``sizer:sample_rows``. The evaluation
+       refuses dur_pgen_2, dur_celem_1 and dur_cfgbit_1 until their rows
+       can be run on one point (evaluate-6.3), and the committed point of
        dur_pgen_2 (delay gate 1.15 um) passes ``durable:spec:pulse_peak`` in
        CI.
    * - 32
@@ -499,8 +510,9 @@ reading the plan and the work items drawn from those runs, and findings 35 to
      - serious
      - The key is a digest of every file and tool version that an
        evaluation reads, and never of the search or archive code.
-     - ``sizer:cache``, a test that an edit under layout/ changes the key
-       and an edit of the archive code does not.
+     - Cases cache-1.4 (an edit under layout/ changes the key) and
+       cache-1.7 (edits to the archive and search code do not) of
+       ``tests/cache.test``.
    * - 35
      - The platform's power grid drops a via stack onto each rail where a
        TopMetal1 stripe crosses it, with a Metal2 landing of 1.93 by 0.29 um

@@ -135,7 +135,7 @@ test evaluate-2.6 {an ngspice that crashes stops the evaluation with an error} -
     lindex [outcome {inv_session crashing [stand_in crashing "exit 3"]}] 0
 } -result {TOOL CRASH}
 
-test evaluate-2.8 {an aborted simulation stops the evaluation, even beside failed measures} -body {
+test evaluate-2.9 {an aborted simulation stops the evaluation, even beside failed measures} -body {
     outcome {inv_session aborted [stand_in aborted \
         "echo 'doAnalyses: TRAN:  Timestep too small'; echo ' meas tran y_mid when v(y)=0.6 rise=1 failed!'; echo 'simulation(s) aborted'"]}
 } -match glob -result {{TOOL FAILED ngspice} {tt: inv_1 tt: ngspice reported * errors, first: *}}

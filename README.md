@@ -8,7 +8,7 @@ Every cell is a row cell on the kit's CoreSite (0.48 um by 3.78 um). It carries 
 
 | Cell | Function | Ports | State |
 |---|---|---|---|
-| dur_maj3_1 | three-input majority | A, B, C, X | drawn |
+| dur_maj3_1 | three-input majority | A, B, C, X | sized by the loop |
 | dur_celem_1 | static Muller C-element, X follows A when A equals B | A, B, X | drawn |
 | dur_plat_1 | pulse-clocked latch, transparent while P is high | D, P, Q | drawn |
 | dur_pgen_2 | pulse generator for 16 latches | CK, P | drawn |
@@ -27,12 +27,28 @@ The flow needs these on PATH, as installed on the project's machines:
 - a Python with the klayout module in `$PYTHON_EXE`
 - `signoff`, the machine's sign-off command (`signoff help`)
 
+## Sizing a cell
+
+The library's main job is `make size CELL=NAME`. It draws every point of the grid in `cells/NAME/spec.tcl`, each in its own folder `build/size/NAME/pNNNN`, and judges it after extraction:
+
+1. Magic draws the point and the kit's pSD bands are added.
+2. Magic extracts it with coupling capacitance, and netgen compares it with the point's CDL.
+3. ngspice simulates the spec's arcs at its slew and load, one session at tt and one at ss, for the worst delay and the mean switching energy per output transition.
+4. The point's LEF is written and its pin access counted.
+5. The kit's run_drc.py checks the layout, unless the point is already rejected.
+6. The spec's bounds must hold at both corners, and every signal pin must offer two Metal2 tracks.
+
+A point that fails a check is rejected with its reason. A tool that crashes or passes its watchdog stops the run, and nothing is written. The accepted points form a Pareto archive on delay and energy at tt, area and access, and the spec's choice rule picks one member, ties going to higher access.
+
+The run prints one line per point with its figures and CPU seconds by step, then the points done, the size of the front and the total CPU seconds. It writes `cells/NAME/loop.log` (the commit, grid, seed and bounds, a line per point with every figure at both corners, its verdict and reason, then the front and the choice) and `cells/NAME/chosen.tcl`. A grid with no feasible point exits non-zero and leaves `chosen.tcl` as it was. `MODE=sweep` is the only mode so far, and `WORKERS` sets how many points run at once. Evaluations are cached in `build/size/cache` under a digest of every file and tool version they read, so a second run only evaluates what changed. After a new choice, `make` and `make views` rebuild and commit the cell's views.
+
 ## Use
 
 ```
-make            # build every cell, characterise it and write its views under build/
-make test       # the tcltest suite, then signoff run signoff/durable.toml
-make views      # copy the generated scripts, Liberty and Verilog into the committed folders
+make size CELL=NAME   # size one cell: rewrites cells/NAME/chosen.tcl and loop.log
+make                  # build every cell, characterise it and write its views under build/
+make test             # the tcltest suite, then signoff run signoff/durable.toml
+make views            # copy the generated scripts, Liberty and Verilog into the committed folders
 ```
 
 `make` writes only under `build/`: the generated Magic script, the GDS with the kit's flat pSD bands, the LEF written from that GDS, the CDL with the chosen sizing values (`build/cdl/NAME.cdl`, the schematic that sign-off compares the layout with), the netlist that `signoff extract` writes, one ngspice session per cell and corner, and the Liberty and Verilog written from those sessions. Single steps are `make cells`, `make extract`, `make char` and `make views-build`. `WORKERS` sets how many ngspice sessions run at once (one thread each).

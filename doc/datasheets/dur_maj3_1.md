@@ -14,19 +14,19 @@ The arcs compared are:
 | Figure | Ours tt | Kit tt | Ours ss | Kit ss |
 |---|---:|---:|---:|---:|
 | Area (µm²) | 16.33 | 18.14 | 16.33 | 18.14 |
-| Data to X delay, rise (ps) | 138.1 | 141.8 | 205.8 | 205.3 |
-| Data to X delay, fall (ps) | 153.9 | 160.2 | 229.8 | 232.3 |
-| Data to X slew, rise (ps) | 55.8 | 56.4 | 87.0 | 86.2 |
-| Data to X slew, fall (ps) | 48.3 | 56.2 | 78.6 | 89.1 |
-| Data to X energy, rise (fJ) | 2.92 | 8.61 | 2.67 | 6.29 |
-| Data to X energy, fall (fJ) | 15.48 | 8.56 | 12.34 | 6.77 |
-| A capacitance (fF) | 6.16 | – | 5.93 | – |
-| B capacitance (fF) | 5.85 | – | 5.65 | – |
-| C capacitance (fF) | 3.10 | – | 3.00 | – |
+| Data to X delay, rise (ps) | 157.2 | 141.8 | 239.5 | 205.3 |
+| Data to X delay, fall (ps) | 160.1 | 160.2 | 241.5 | 232.3 |
+| Data to X slew, rise (ps) | 58.0 | 56.4 | 90.8 | 86.2 |
+| Data to X slew, fall (ps) | 62.2 | 56.2 | 102.8 | 89.1 |
+| Data to X energy, rise (fJ) | 2.52 | 8.61 | 2.33 | 6.29 |
+| Data to X energy, fall (fJ) | 14.03 | 8.56 | 11.19 | 6.77 |
+| A capacitance (fF) | 5.62 | – | 5.40 | – |
+| B capacitance (fF) | 5.24 | – | 5.06 | – |
+| C capacitance (fF) | 2.79 | – | 2.70 | – |
 | A0 capacitance (fF) | – | 2.78 | – | 2.59 |
 | A1 capacitance (fF) | – | 2.88 | – | 2.70 |
 | S capacitance (fF) | – | 5.05 | – | 4.64 |
-| Leakage (pW) | 212.1 | 246.3 | 905.5 | 1057.0 |
+| Leakage (pW) | 178.3 | 246.3 | 837.7 | 1057.0 |
 
 Energy is the internal energy of the arc shown, from the internal power table of its input pin, and leakage is the cell_leakage_power stated in each file.
 
@@ -47,4 +47,4 @@ A signal pin's access is the number of Metal2 tracks that offer a Via1 crossing 
 
 ## Source
 
-Our figures come from lib/durable_tt_1p20V_25C.lib and lib/durable_ss_1p08V_125C.lib at commit c3fc5a3. They were characterised by char/ on the netlist of `signoff extract` and written by views/liberty.tcl. The kit's figures come from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib (revision 0.1.4). Pin access was counted by access/count.tcl on build/lef/dur_maj3_1.lef, written from the layout of cells/dur_maj3_1/dur_maj3_1.magic.tcl at commit 25a9563, and on the kit's $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef.
+Our figures come from lib/durable_tt_1p20V_25C.lib and lib/durable_ss_1p08V_125C.lib at commit 5f9041e. They were characterised by char/ on the netlist of `signoff extract` and written by views/liberty.tcl. The kit's figures come from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib (revision 0.1.4). Pin access was counted by access/count.tcl on build/lef/dur_maj3_1.lef, written from the layout of cells/dur_maj3_1/dur_maj3_1.magic.tcl at commit 5f9041e, and on the kit's $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef.
