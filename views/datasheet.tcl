@@ -55,7 +55,7 @@ namespace eval datasheet {
         dur_cfgbit_1 {
             kind "a hardened configuration bit"
             kit sg13g2_dlhq_1
-            comparisons {{"D to Q" D Q D Q} {"Pulse to Q" {PA PB PC} Q GATE Q}}
+            comparisons {{"D to Q" D Q D Q} {"Pulse to Q" PB Q GATE Q}}
             pairs {{D D}}
         }
     }

@@ -43,17 +43,21 @@ dict set spec grid {
 }
 
 # ARCS
-# The three pulses move together, as in the block, and one of them alone
-# moves Q only while NRM is high. NRM moves Q where one copy differs from the
-# other two: copy A written alone, or copies B and C open with A closed. RB
-# switches with Q while RE is high, so most arcs read both. A write by PA
-# alone is read on Q with RE low, as the non-redundant mode writes, because
-# the readback stage loads the voter more while RE is high.
+# The skewed clocks raise PA, then PB while PA is still high, then PC. With
+# NRM low, Q moves on PB, the second copy to take D, or on PC where copy A
+# missed the write. One pulse alone moves Q only while NRM is high.
+# NRM moves Q where one copy differs from the other two: copy A written
+# alone, or copies B and C open with A closed. RB switches with Q while RE
+# is high, so most arcs read both. A write by PA alone is read on Q with RE
+# low, as the non-redundant mode writes, because the readback stage loads
+# the voter more while RE is high.
 dict set spec arcs {
     {D {Q RB} rise {PA 1 PB 1 PC 1 NRM 0 RE 1}}
     {D {Q RB} fall {PA 1 PB 1 PC 1 NRM 0 RE 1}}
-    {{PA PB PC} {Q RB} rise {D 1 NRM 0 RE 1}}
-    {{PA PB PC} {Q RB} fall {D 0 NRM 0 RE 1}}
+    {PB {Q RB} rise {D 1 PA 1 PC 0 NRM 0 RE 1}}
+    {PB {Q RB} fall {D 0 PA 1 PC 0 NRM 0 RE 1}}
+    {PC {Q RB} rise {D 1 PA 0 PB 1 NRM 0 RE 1}}
+    {PC {Q RB} fall {D 0 PA 0 PB 1 NRM 0 RE 1}}
     {PA Q rise {D 1 PB 0 PC 0 NRM 1 RE 0}}
     {PA Q fall {D 0 PB 0 PC 0 NRM 1 RE 0}}
     {PA RB rise {D 1 PB 0 PC 0 NRM 1 RE 1}}
