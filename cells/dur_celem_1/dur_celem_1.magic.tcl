@@ -3,13 +3,13 @@ drc off
 file delete -force dur_celem_1.mag dur_celem_1.ext
 load dur_celem_1 -silent
 snap internal
-box 0.000um -0.220um 3.360um 0.220um
+box 0.000um -0.220um 3.840um 0.220um
 paint m1
-box 0.000um 3.560um 3.360um 4.000um
+box 0.000um 3.560um 3.840um 4.000um
 paint m1
-box 0.000um -0.150um 3.360um 0.150um
+box 0.000um -0.150um 3.840um 0.150um
 paint psd
-box 0.000um 3.630um 3.360um 3.930um
+box 0.000um 3.630um 3.840um 3.930um
 paint nsd
 box 0.160um -0.080um 0.320um 0.080um
 paint psc
@@ -39,166 +39,244 @@ box 3.040um -0.080um 3.200um 0.080um
 paint psc
 box 3.040um 3.700um 3.200um 3.860um
 paint nsc
-box -0.240um 1.750um 3.600um 4.170um
+box 3.520um -0.080um 3.680um 0.080um
+paint psc
+box 3.520um 3.700um 3.680um 3.860um
+paint nsc
+box -0.240um 1.750um 4.080um 4.170um
 paint nwell
-box 0.120um 0.500um 1.680um 1.240um
+box 0.120um 0.500um 1.990um 1.240um
 paint ndiff
-box 2.270um 0.500um 3.200um 1.240um
+box 0.120um 2.100um 1.990um 3.220um
+paint pdiff
+box 1.740um 0.500um 2.410um 0.650um
 paint ndiff
-box 1.430um 0.500um 2.520um 0.650um
+box 1.740um 3.070um 2.410um 3.220um
+paint pdiff
+box 2.410um 0.500um 2.980um 0.650um
 paint ndiff
-box 0.120um 2.100um 1.680um 3.220um
+box 2.410um 3.070um 2.980um 3.220um
 paint pdiff
-box 2.270um 2.100um 3.200um 3.220um
+box 2.980um 0.500um 3.550um 0.650um
+paint ndiff
+box 2.980um 3.070um 3.550um 3.220um
 paint pdiff
-box 1.430um 3.070um 2.520um 3.220um
+box 2.260um 0.500um 2.560um 0.800um
+paint ndiff
+box 2.260um 2.920um 2.560um 3.220um
 paint pdiff
-box 0.520um 0.320um 0.650um 3.400um
+box 2.830um 0.500um 3.130um 0.800um
+paint ndiff
+box 2.830um 2.920um 3.130um 3.220um
+paint pdiff
+box 3.400um 0.500um 3.700um 0.800um
+paint ndiff
+box 3.400um 2.920um 3.700um 3.220um
+paint pdiff
+box 0.500um 0.320um 0.630um 3.400um
 paint poly
-box 1.150um 0.320um 1.280um 3.400um
+box 1.010um 0.320um 1.140um 3.400um
 paint poly
-box 1.780um 0.320um 2.170um 3.400um
+box 1.490um 0.320um 1.620um 3.400um
 paint poly
-box 2.670um 0.320um 2.800um 3.400um
+box 2.060um 0.320um 2.190um 3.400um
 paint poly
-box 0.435um 1.530um 0.735um 1.830um
+box 2.630um 0.320um 2.760um 3.400um
 paint poly
-box 0.505um 1.600um 0.665um 1.760um
+box 3.200um 0.320um 3.330um 3.400um
+paint poly
+box 0.500um 1.530um 0.800um 1.830um
+paint poly
+box 0.570um 1.600um 0.730um 1.760um
 paint pc
-box 0.505um 1.550um 0.665um 1.810um
+box 0.570um 1.550um 0.730um 1.810um
 paint m1
-box 0.435um 1.530um 0.735um 1.830um
+box 0.500um 1.530um 0.800um 1.830um
 paint poly
-box 1.015um 1.530um 1.315um 1.830um
+box 0.980um 1.530um 1.280um 1.830um
 paint poly
-box 1.085um 1.600um 1.245um 1.760um
+box 1.050um 1.600um 1.210um 1.760um
 paint pc
-box 1.085um 1.550um 1.245um 1.810um
+box 1.050um 1.550um 1.210um 1.810um
 paint m1
-box 1.015um 1.530um 1.315um 1.830um
+box 0.980um 1.530um 1.280um 1.830um
 paint poly
-box 1.825um 1.530um 2.125um 1.830um
+box 1.460um 1.530um 1.760um 1.830um
 paint poly
-box 1.895um 1.600um 2.055um 1.760um
+box 1.530um 1.600um 1.690um 1.760um
 paint pc
-box 1.895um 1.550um 2.055um 1.810um
+box 1.530um 1.550um 1.690um 1.810um
 paint m1
-box 1.780um 1.530um 2.170um 1.830um
+box 1.460um 1.530um 1.760um 1.830um
 paint poly
-box 2.485um 1.530um 2.785um 1.830um
+box 2.060um 1.110um 2.360um 1.410um
 paint poly
-box 2.555um 1.600um 2.715um 1.760um
+box 2.130um 1.180um 2.290um 1.340um
 paint pc
-box 2.555um 1.550um 2.715um 1.810um
+box 2.130um 1.130um 2.290um 1.390um
 paint m1
-box 2.485um 1.530um 2.800um 1.830um
+box 2.060um 1.110um 2.360um 1.410um
 paint poly
-box 0.240um 0.570um 0.400um 0.730um
+box 2.545um 1.530um 2.845um 1.830um
+paint poly
+box 2.615um 1.600um 2.775um 1.760um
+paint pc
+box 2.615um 1.550um 2.775um 1.810um
+paint m1
+box 2.545um 1.530um 2.845um 1.830um
+paint poly
+box 3.115um 1.950um 3.415um 2.250um
+paint poly
+box 3.185um 2.020um 3.345um 2.180um
+paint pc
+box 3.185um 1.970um 3.345um 2.230um
+paint m1
+box 3.115um 1.950um 3.415um 2.250um
+paint poly
+box 0.740um 0.570um 0.900um 0.730um
 paint ndc
-box 0.240um 0.520um 0.400um 0.780um
+box 0.740um 0.520um 0.900um 0.780um
 paint m1
-box 0.240um 0.000um 0.400um 0.780um
+box 0.740um 0.000um 0.900um 0.780um
 paint m1
-box 0.240um 2.565um 0.400um 2.725um
+box 0.740um 2.910um 0.900um 3.070um
 paint pdc
-box 0.240um 2.905um 0.400um 3.065um
-paint pdc
-box 0.240um 2.515um 0.400um 3.115um
+box 0.740um 2.860um 0.900um 3.120um
 paint m1
-box 0.240um 2.515um 0.400um 3.780um
+box 0.740um 2.860um 0.900um 3.780um
 paint m1
-box 2.340um 0.570um 2.500um 0.730um
+box 2.900um 0.570um 3.060um 0.730um
 paint ndc
-box 2.340um 0.520um 2.500um 0.780um
+box 2.900um 0.520um 3.060um 0.780um
 paint m1
-box 2.340um 0.000um 2.500um 0.780um
+box 2.900um 0.000um 3.060um 0.780um
 paint m1
-box 2.340um 2.565um 2.500um 2.725um
+box 2.900um 2.990um 3.060um 3.150um
 paint pdc
-box 2.340um 2.905um 2.500um 3.065um
-paint pdc
-box 2.340um 2.515um 2.500um 3.115um
+box 2.900um 2.940um 3.060um 3.200um
 paint m1
-box 2.340um 2.515um 2.500um 3.780um
+box 2.900um 2.940um 3.060um 3.780um
 paint m1
-box 1.450um 0.620um 1.610um 0.780um
+box 0.230um 0.620um 0.390um 0.780um
 paint ndc
-box 1.450um 0.960um 1.610um 1.120um
+box 0.230um 0.960um 0.390um 1.120um
 paint ndc
-box 1.450um 0.570um 1.610um 1.170um
+box 0.230um 0.570um 0.390um 1.170um
 paint m1
-box 1.450um 2.240um 1.610um 2.400um
+box 0.230um 2.240um 0.390um 2.400um
 paint pdc
-box 1.450um 2.580um 1.610um 2.740um
+box 0.230um 2.580um 0.390um 2.740um
 paint pdc
-box 1.450um 2.920um 1.610um 3.080um
+box 0.230um 2.920um 0.390um 3.080um
 paint pdc
-box 1.450um 2.190um 1.610um 3.130um
+box 0.230um 2.190um 0.390um 3.130um
 paint m1
-box 1.450um 0.520um 1.610um 3.200um
+box 0.230um 0.570um 0.390um 3.130um
 paint m1
-box 1.450um 1.155um 2.715um 1.365um
-paint m1
-box 2.555um 1.260um 2.715um 1.680um
-paint m1
-box 2.920um 0.620um 3.080um 0.780um
+box 1.760um 0.665um 1.920um 0.825um
 paint ndc
-box 2.920um 0.960um 3.080um 1.120um
+box 1.760um 0.615um 1.920um 0.875um
+paint m1
+box 1.760um 0.615um 2.065um 0.930um
+paint m1
+box 1.760um 2.545um 1.920um 2.705um
+paint pdc
+box 1.760um 2.885um 1.920um 3.045um
+paint pdc
+box 1.760um 2.495um 1.920um 3.095um
+paint m1
+box 0.570um 2.395um 2.065um 2.605um
+paint m1
+box 0.570um 1.550um 0.730um 2.605um
+paint m1
+box 1.820um 0.600um 2.020um 2.645um
+paint m2
+box 1.775um 0.640um 2.065um 0.850um
+paint m1
+box 1.820um 0.645um 2.020um 0.845um
+paint v1
+box 1.775um 2.395um 2.065um 2.605um
+paint m1
+box 1.820um 2.400um 2.020um 2.600um
+paint v1
+box 2.330um 0.570um 2.490um 0.730um
 paint ndc
-box 2.920um 0.570um 3.080um 1.170um
+box 2.330um 0.520um 2.490um 0.780um
 paint m1
-box 2.920um 2.240um 3.080um 2.400um
+box 2.310um 0.550um 2.510um 0.750um
+paint v1
+box 2.265um 0.545um 2.555um 0.755um
+paint m1
+box 2.265um 0.550um 2.555um 0.750um
+paint m2
+box 2.265um 0.520um 2.555um 0.860um
+paint m1
+box 2.330um 2.990um 2.490um 3.150um
 paint pdc
-box 2.920um 2.580um 3.080um 2.740um
+box 2.330um 2.940um 2.490um 3.200um
+paint m1
+box 2.330um 2.600um 2.490um 2.940um
+paint m1
+box 3.470um 0.570um 3.630um 0.730um
+paint ndc
+box 3.470um 0.520um 3.630um 0.780um
+paint m1
+box 3.450um 0.550um 3.650um 0.750um
+paint v1
+box 3.405um 0.545um 3.695um 0.755um
+paint m1
+box 3.405um 0.550um 3.695um 0.750um
+paint m2
+box 3.405um 0.520um 3.695um 0.860um
+paint m1
+box 3.470um 2.990um 3.630um 3.150um
 paint pdc
-box 2.920um 2.920um 3.080um 3.080um
-paint pdc
-box 2.920um 2.190um 3.080um 3.130um
+box 3.470um 2.940um 3.630um 3.200um
 paint m1
-box 2.920um 0.520um 3.080um 3.200um
+box 3.470um 2.600um 3.630um 2.940um
 paint m1
-box 1.895um 1.995um 3.080um 2.205um
+box 2.265um 0.550um 3.695um 0.750um
+paint m2
+box 2.330um 2.600um 3.630um 2.760um
 paint m1
-box 1.895um 1.680um 2.055um 2.100um
+box 1.050um 1.995um 3.345um 2.205um
 paint m1
-box 0.100um 1.155um 1.270um 1.365um
+box 1.050um 1.550um 1.210um 2.205um
 paint m1
-box 0.505um 1.260um 0.665um 1.680um
+box 1.530um 1.575um 3.025um 1.785um
 paint m1
-box 0.100um 1.995um 1.270um 2.205um
+box 0.230um 1.155um 2.290um 1.365um
 paint m1
-box 1.085um 1.680um 1.245um 2.100um
-paint m1
-box 0.1um 1.155um 1.270um 1.365um
+box 1.050um 1.995um 3.345um 2.205um
 label A c m1
 port make 1
 port class input
 port use signal
-box 0.1um 1.995um 1.270um 2.205um
+box 1.530um 1.575um 3.025um 1.785um
 label B c m1
 port make 2
 port class input
 port use signal
-box 1.895um 1.995um 3.080um 2.205um
+box 0.230um 1.155um 2.290um 1.365um
 label X c m1
 port make 3
 port class output
 port use signal
-box 1.450um 1.5um 1.610um 1.9um
+box 1.235um 2.42um 1.395um 2.58um
 label state c m1
-box 0um 3.560um 3.360um 4.000um
+box 0um 3.560um 3.840um 4.000um
 label VDD c m1
 port make 4
 port class inout
 port use power
 port shape abutment
-box 0um -0.220um 3.360um 0.220um
+box 0um -0.220um 3.840um 0.220um
 label VSS c m1
 port make 5
 port class inout
 port use ground
 port shape abutment
-property FIXED_BBOX {0 0 3.360 3.780}
+property FIXED_BBOX {0 0 3.840 3.780}
 property LEFclass CORE
 property LEFsite CoreSite
 property LEFsymmetry {X Y}

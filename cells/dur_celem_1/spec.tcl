@@ -13,10 +13,10 @@ dict set spec bounds {delay_ps 150 energy_fj 15 area_um2 16}
 
 # SEARCH GRID
 dict set spec grid {
-    wn {0.52 0.74 1.00}
-    wp {0.84 1.12 1.50}
-    wk {0.15}
-    lk {0.39 0.52}
+    wn {0.52 0.74}
+    wp {0.84 1.12}
+    wkn {0.15 0.30}
+    wkp {0.15 0.30}
 }
 
 # ARCS
