@@ -308,23 +308,82 @@ proc char::disagreeing {model state} {
     expr {[llength [lsort -unique $nodes]] > 1}
 }
 
-# Pairs of states between which the pin toggles with no output moving, each
-# given from the end where the pin is low.
-proc char::quiet_pairs {model paths pin} {
-    set pairs {}
-    set seen {}
+# CLOCKS AND QUIET TOGGLES
+
+# Clock pins, as the Liberty writer finds them: pins of a latch's enable
+# whose arcs all start on one edge and move the outputs both ways. Returns
+# each clock with its open level.
+proc char::clocks {model arcs} {
+    set enables {}
+    foreach output [dict get $model outputs] {
+        set form [latch_form $model $output]
+        if {$form ne {}} {
+            lappend enables {*}[dict get [latch_pins $model $form] enable]
+        }
+    }
+    set clocks {}
+    foreach key [lsort -unique [lmap arc $arcs {lindex $arc 0}]] {
+        set edges {}
+        set senses {}
+        foreach arc $arcs {
+            lassign $arc related outputs edge side state
+            if {$related ne $key} {
+                continue
+            }
+            set related_edge [expr {[input_level $model $state [lindex $related 0]] ? "fall" : "rise"}]
+            lappend edges $related_edge
+            lappend senses [expr {$related_edge eq $edge}]
+        }
+        set outside [lmap pin $key {expr {$pin in $enables ? [continue] : $pin}}]
+        if {![llength $outside] && [llength [lsort -unique $edges]] == 1 && [llength [lsort -unique $senses]] == 2} {
+            foreach pin $key {
+                dict set clocks $pin [expr {[lindex $edges 0] eq "rise"}]
+            }
+        }
+    }
+    return $clocks
+}
+
+# A write: every clock that is closed opens, then closes again. Returns the
+# state after it and the clocks it moved, each with its open level.
+proc char::write {model state clocks} {
+    set moved {}
+    dict for {pin open} $clocks {
+        if {[input_level $model $state $pin] != $open} {
+            dict set moved $pin $open
+        }
+    }
+    if {![dict size $moved]} {
+        return [list $state {}]
+    }
+    set opened [step $model $state [dict keys $moved]]
+    list [step $model $opened [dict keys $moved]] $moved
+}
+
+# States from which the pin rises and falls again with no output or node
+# moving, each given from the end where the pin is low. With clocks, a write
+# comes before each edge and may move outputs; only the edges must be quiet.
+# Without clocks the pin must come back to the state it left.
+proc char::quiet_runs {model paths pin clocks} {
+    set runs {}
     dict for {state path} $paths {
         if {[input_level $model $state $pin] != 0} {
             continue
         }
-        set high [step $model $state $pin]
-        set back [step $model $high $pin]
-        if {[lindex $high 1] ne [lindex $state 1] || $back ne $state} {
+        lassign [write $model $state $clocks] rise_from before_rise
+        set high [step $model $rise_from $pin]
+        lassign [write $model $high [dict remove $clocks $pin]] fall_from before_fall
+        set back [step $model $fall_from $pin]
+        if {[lindex $high 1] ne [lindex $rise_from 1] || [lindex $back 1] ne [lindex $fall_from 1]} {
             continue
         }
-        lappend pairs [list $state $path]
+        if {![dict size $clocks] && $back ne $state} {
+            continue
+        }
+        lappend runs [dict create state $state path $path before_rise $before_rise rise_from $rise_from \
+            before_fall $before_fall fall_from $fall_from]
     }
-    return $pairs
+    return $runs
 }
 
 # A run of vectors from power-up through every reachable state of the pins,

@@ -52,12 +52,17 @@ proc char::plan {cell spec run_folder netlist {grid_override {}}} {
 
     # Quiet toggles: the shortest few of each pin, since a cell with
     # redundant copies has dozens that differ only inside it.
+    set clocks [clocks $model $arcs]
     set quiet {}
     foreach pin [dict get $model inputs] {
-        set pairs [lsort -command [list char::by_path_length] [quiet_pairs $model $paths $pin]]
-        foreach pair [lrange $pairs 0 3] {
-            lappend quiet [list $pin {*}$pair]
+        set kept {}
+        foreach run [lsort -command [list char::by_path_length] [quiet_runs $model $paths $pin $clocks]] {
+            set key [dict get $run rise_from],[dict get $run fall_from]
+            if {[dict size $kept] < 4 && ![dict exists $kept $key]} {
+                dict set kept $key [dict merge $run [dict create pin $pin]]
+            }
         }
+        lappend quiet {*}[dict values $kept]
     }
 
     set races [races $model $paths $spec $grid]
@@ -66,7 +71,7 @@ proc char::plan {cell spec run_folder netlist {grid_override {}}} {
 }
 
 proc char::by_path_length {one other} {
-    expr {[llength [lindex $one 1]] - [llength [lindex $other 1]]}
+    expr {[llength [dict get $one path]] - [llength [dict get $other path]]}
 }
 
 proc char::floats {output model state} {
@@ -343,12 +348,8 @@ proc char::figures {cell corner plan values} {
                 if {abs($final - $target) > 0.02 * $vdd} {
                     error "$cell: arc $index ([join $related +] to $output $edge) ends at $final V at point $n, not settled"
                 }
-                set slew [dict get $values arc.$index.$out.slew.$n]
-                if {$slew <= 0} {
-                    error "$cell: arc $index has an output slew of $slew s on $output at point $n"
-                }
                 dict lappend rows $output,delay [dict get $values arc.$index.$out.delay.$n]
-                dict lappend rows $output,slew $slew
+                dict lappend rows $output,slew [dict get $values arc.$index.$out.slew.$n]
                 if {$edge eq "rise"} {
                     set energy [expr {$energy - $load * $vdd * $vdd}]
                 }
@@ -379,18 +380,16 @@ proc char::figures {cell corner plan values} {
         lassign $disable related output level state path
         set related_edge [expr {[input_level $model $state $related] ? "fall" : "rise"}]
         set delays {}
-        set transitions {}
         for {set n 0} {$n < [llength $slews]} {incr n} {
-            if {[dict get $values disable.$index.ratio.$n] > 0.1} {
-                error "$cell: $output still drives after $related moves (disable run $index, point $n)"
+            if {[dict get $values disable.$index.ratio.$n] > 0.01} {
+                error "$cell: $output still drives after $related moves (disable run $index, slew [picoseconds [lindex $slews $n]] ps)"
             }
             lappend delays [dict get $values disable.$index.delay.$n]
-            lappend transitions [dict get $values disable.$index.slew_out.$n]
             if {$n <= 1} {
                 dict lappend charges $related,$related_edge [expr {abs([dict get $values disable.$index.charge.$n])}]
             }
         }
-        lappend disables [dict create related $related related_edge $related_edge pin $output from $level delay $delays slew $transitions]
+        lappend disables [dict create related $related related_edge $related_edge pin $output from $level delay $delays slew $delays]
         incr index
     }
     dict set figures disables $disables
@@ -408,6 +407,12 @@ proc char::figures {cell corner plan values} {
     }
     dict set figures floating $floating
 
+    set standing {}
+    set index 0
+    foreach visit [lindex [dict get $plan tour] 1] {
+        dict set standing [pin_state $model [lindex $visit 0]] [dict get $values leak.$index.power]
+        incr index
+    }
     set pins {}
     foreach pin [dict get $model inputs] {
         dict set pins $pin {rise_energy {} fall_energy {}}
@@ -415,22 +420,28 @@ proc char::figures {cell corner plan values} {
     set index 0
     set energies {}
     foreach quiet [dict get $plan quiet] {
-        lassign $quiet pin state path
+        set pin [dict get $quiet pin]
         for {set n 0} {$n < [llength $slews]} {incr n} {
-            foreach output [dict get $model outputs] {
-                if {[output_level $model $state $output] eq "z"} {
-                    continue
-                }
-                set level [expr {[output_level $model $state $output] ? $vdd : 0}]
-                set out [node $output]
-                foreach name [list top_$out bottom_$out] {
-                    if {abs([dict get $values quiet.$index.$name.$n] - $level) > 0.1 * $vdd} {
-                        error "$cell: $output moves while $pin toggles quietly (quiet run $index)"
+            foreach edge {rise fall} {
+                set from [dict get $quiet ${edge}_from]
+                foreach output [dict get $model outputs] {
+                    if {[output_level $model $from $output] eq "z"} {
+                        continue
+                    }
+                    set level [expr {[output_level $model $from $output] ? $vdd : 0}]
+                    set out [node $output]
+                    foreach name [list ${edge}_top_$out ${edge}_bottom_$out] {
+                        if {abs([dict get $values quiet.$index.$name.$n] - $level) > 0.1 * $vdd} {
+                            error "$cell: $output moves while $pin makes its quiet $edge (quiet run $index)"
+                        }
                     }
                 }
             }
             foreach edge {rise fall} {
-                dict lappend energies $pin,$edge,$n [dict get $values quiet.$index.${edge}_energy.$n]
+                set from [dict get $quiet ${edge}_from]
+                set leak [expr {[state_leakage $model $standing $from] * [dict get $values quiet.$index.${edge}_before.$n]
+                    + [state_leakage $model $standing [step $model $from $pin]] * [dict get $values quiet.$index.${edge}_after.$n]}]
+                dict lappend energies $pin,$edge,$n [expr {[dict get $values quiet.$index.${edge}_energy.$n] - $leak}]
                 if {$n <= 1} {
                     dict lappend charges $pin,$edge [expr {abs([dict get $values quiet.$index.${edge}_charge.$n])}]
                 }
@@ -499,6 +510,7 @@ proc char::figures {cell corner plan values} {
     set size [llength [dict get $grid constraint_slews]]
     dict set figures constraints [dict map {key values} $constraints {rows $values $size}]
     dict set figures pulses $pulses
+    signs $figures
     return $figures
 }
 
@@ -562,7 +574,129 @@ proc char::pulse_figures {figures model corner values slews loads} {
     dict set figures leakage $leakage
     dict set figures constraints {}
     dict set figures pulses {}
+    signs $figures
     return $figures
+}
+
+# SIGNS
+# A negative delay, transition or energy per cycle means a measurement gone
+# wrong, and the session stops rather than write it. The energy per cycle is
+# the rise and fall that Liberty holds together: an output's arcs from one
+# related pin at one grid point (the mean over arcs of each edge, as the
+# writer takes it), or an input pin's at one slew.
+proc char::signs {figures} {
+    set cell [dict get $figures cell]
+    set slews [dict get $figures slews]
+    set loads [dict get $figures loads]
+    set energies {}
+    foreach arc [dict get $figures arcs] {
+        set name "[join [dict get $arc related] +] to [dict get $arc pin] [dict get $arc edge]"
+        foreach kind {delay slew} {
+            for_points [dict get $arc $kind] $slews $loads {
+                if {$value < 0 || ($kind eq "slew" && $value == 0)} {
+                    error "$cell: $name has a $kind of [picoseconds $value] ps at $point"
+                }
+            }
+        }
+        dict lappend energies [list [dict get $arc pin] [dict get $arc related]] [dict get $arc edge] [dict get $arc energy]
+    }
+    dict for {key tables} $energies {
+        lassign $key pin related
+        set cycle [cycle_table $tables]
+        for_points $cycle $slews $loads {
+            if {$value < 0} {
+                error "$cell: the energy per cycle from [join $related +] on $pin is [femtojoules $value] fJ at $point"
+            }
+        }
+    }
+    foreach disable [dict get $figures disables] {
+        set name "[dict get $disable related] to [dict get $disable pin] disable from [dict get $disable from]"
+        foreach kind {delay slew} {
+            for_points [list [dict get $disable $kind]] $slews {} {
+                if {$value < 0} {
+                    error "$cell: $name has a $kind of [picoseconds $value] ps at $point"
+                }
+            }
+        }
+    }
+    dict for {pin entry} [dict get $figures pins] {
+        set tables {}
+        foreach edge {rise fall} {
+            if {[llength [dict get $entry ${edge}_energy]]} {
+                lappend tables $edge [lmap value [dict get $entry ${edge}_energy] {list $value}]
+            }
+        }
+        if {![llength $tables]} {
+            continue
+        }
+        set cycle [cycle_table $tables]
+        for_points $cycle $slews [lrange $loads 0 0] {
+            if {$value < 0} {
+                error "$cell: the energy per cycle of input pin $pin is [femtojoules $value] fJ at $point"
+            }
+        }
+    }
+}
+
+# Rise plus fall of tables given as edge, table, edge, table, ..., each
+# edge the mean of its tables.
+proc char::cycle_table {tables} {
+    set means {}
+    foreach {edge table} $tables {
+        dict lappend means $edge $table
+    }
+    set sum {}
+    dict for {edge members} $means {
+        set first [lindex $members 0]
+        set rows {}
+        for {set row 0} {$row < [llength $first]} {incr row} {
+            set values {}
+            for {set column 0} {$column < [llength [lindex $first $row]]} {incr column} {
+                set mean [mean [lmap table $members {lindex $table $row $column}]]
+                if {[llength $sum]} {
+                    set mean [expr {$mean + [lindex $sum $row $column]}]
+                }
+                lappend values $mean
+            }
+            lappend rows $values
+        }
+        set sum $rows
+    }
+    return $sum
+}
+
+# Runs the body for each entry of a table with a row per slew and a column
+# per load (a load of {} for a table without that axis), with value and
+# point set.
+proc char::for_points {table slews loads body} {
+    upvar 1 value value point point
+    for {set row 0} {$row < [llength $table]} {incr row} {
+        for {set column 0} {$column < [llength [lindex $table $row]]} {incr column} {
+            set value [lindex $table $row $column]
+            if {![string is double -strict $value]} {
+                error "'$value' is not a number"
+            }
+            if {[llength $loads]} {
+                set point "slew [picoseconds [lindex $slews $row]] ps, load [format %.4g [expr {[lindex $loads $column] * 1e15}]] fF"
+            } else {
+                set point "slew [picoseconds [lindex $slews $column]] ps"
+            }
+            uplevel 1 $body
+        }
+    }
+}
+
+proc char::femtojoules {joules} {
+    format %.4g [expr {$joules * 1e15}]
+}
+
+# A state's leakage power, from the leakage run.
+proc char::state_leakage {model standing state} {
+    set key [pin_state $model $state]
+    if {![dict exists $standing $key]} {
+        error "the leakage run has no state with inputs [lindex $key 0] and outputs [lindex $key 1]"
+    }
+    dict get $standing $key
 }
 
 # The pulse must write either value, so each slew keeps the wider width.

@@ -191,23 +191,30 @@ proc char::arc_block {model corner index arc count loads_name slews_name light} 
 }
 
 # THREE-STATE OUTPUTS
-# A disable is timed by the output's current into a source held at mid
-# rail, with the library's thresholds applied to that current: the delay
-# runs from the related pin's 50% crossing to the current's, and the
-# transition from 80% to 20% of its standing value. The load does not enter,
-# so the tables have one axis, the slew.
+# A disable is timed as the kit's Liberty times it (checked against
+# sg13g2_ebufn_2): the output is held at the other rail by a source, and the
+# delay runs from the related pin's 50% crossing until the current into that
+# source has fallen to 10% of its value before the edge. The load does not
+# enter, so the table has the slew as its one axis, and the transition table
+# repeats the delay. A source at mid rail instead lets the current halve long
+# before a slow edge reaches 50%, which gave delays of -1 ns.
+namespace eval char {
+    variable release_share 0.1  ;# of the driven current, where the output counts as floating
+}
 
 proc char::disable_block {model corner index disable slews_name count} {
     variable settle_floor
+    variable release_share
     lassign $disable related output level state path
     set vdd [dict get $corner vdd]
     set out [node $output]
     set in [node $related]
     set before [input_level $model $state $related]
+    set held [volts $corner [expr {1 - $level}]]
     set lines [list "* DISABLE $index: $related [expr {$before ? "falls" : "rises"}], $output floats from $level"]
     lappend lines {*}[static_sources $model $corner $path [list $related]]
     lappend lines \
-        "alter @vpull_$out\[pwl\] = \[ 0 [number [expr {$vdd / 2}]] 1 [number [expr {$vdd / 2}]] \]" \
+        "alter @vpull_$out\[pwl\] = \[ 0 $held 1 $held \]" \
         "alter @vpullon_$out\[pwl\] = \[ 0 1 1 1 \]" \
         "foreach n [indices $count]" \
         "  let slew = ${slews_name}\[\$n\]" \
@@ -220,22 +227,17 @@ proc char::disable_block {model corner index disable slews_name count} {
         "  alter @v$in\[pwl\] = \[ [path_points $model $corner $path $related] \$&t0 [volts $corner $before] \$&t1 [volts $corner [expr {1 - $before}]] \]"
     lappend lines {*}[lmap line [run_lines] {string cat "  " $line}]
     lappend lines \
-        "  meas tran driven find i(vpull_$out) at=\$&tw"
-    foreach {name share} {half 0.5 upper 0.8 lower 0.2} {
-        lappend lines \
-            "  let level_$name = driven * $share" \
-            "  meas tran $name when i(vpull_$out)=\$&level_$name cross=1 td=\$&tw"
-    }
-    lappend lines \
+        "  meas tran driven find i(vpull_$out) at=\$&tw" \
+        "  let level_off = driven * [number $release_share]" \
+        "  meas tran off when i(vpull_$out)=\$&level_off cross=1 td=\$&tw" \
         "  meas tran rest find i(vpull_$out) at=\$&tlast" \
-        "  let delay = half - te" \
-        "  let slew_out = abs(lower - upper)" \
+        "  let delay = off - te" \
         "  let ratio = abs(rest / driven)" \
         "  meas tran input integ i(v$in) from=\$&tw to=\$&tend" \
         "  meas tran input_standing find i(v$in) at=\$&tlast" \
         "  let charge = -(input - input_standing * (tend - tw))"
     set names {}
-    foreach name {delay slew_out ratio driven charge} {
+    foreach name {delay ratio driven charge} {
         lappend lines "  echo \"disable.$index.$name.\$n = \$&$name\""
         lappend names disable.$index.$name
     }
@@ -383,62 +385,133 @@ proc char::pulse_leakage_block {model corner load} {
     list $lines $names
 }
 
-# QUIET TOGGLES
-# The pin rises and falls again with no output moving, at each table slew and
-# the lightest load; the supply energy of each edge and the pin's charge.
+# INPUT PIN ENERGY
+# An input pin's energy is measured on one rise and one fall of the pin, in
+# states where no output moves, at each table slew and the lightest load: the
+# supply's energy over each edge, less the leakage that the leakage run gives
+# the states before and after it. In a cell with clock pins a write comes
+# before each edge (every closed clock opens and closes once, the pin at its
+# level), since the nodes between a closed latch's input stack transistors
+# float and keep what the last write left. The pin's charge over each edge
+# gives its capacitance.
+# Leakage is not taken from the current at the window's end: floating nodes
+# still settle there, and that current times the window made the energy of
+# pins that switch nothing slightly negative.
+namespace eval char {
+    variable quiet_steps 100    ;# per window
+    variable charge_scale 1e-12 ;# farads: v(qsupply) is the supply's charge over this
+}
+
+# Pulse points that open and close the clocks, from time variable start.
+proc char::settle_points {corner clocks pin start} {
+    variable settle_floor
+    if {![dict exists $clocks $pin]} {
+        return {}
+    }
+    set open [dict get $clocks $pin]
+    list \$&${start}0 [volts $corner [expr {1 - $open}]] \$&${start}1 [volts $corner $open] \
+        \$&${start}2 [volts $corner $open] \$&${start}3 [volts $corner [expr {1 - $open}]]
+}
 
 proc char::quiet_block {model corner index quiet count slews_name load} {
     variable settle_floor
-    lassign $quiet pin state path
+    variable quick_slew
+    variable quiet_steps
+    variable charge_scale
+    set pin [dict get $quiet pin]
+    set path [dict get $quiet path]
+    set state [dict get $quiet state]
+    set before_rise [dict get $quiet before_rise]
+    set before_fall [dict get $quiet before_fall]
+    set vdd [dict get $corner vdd]
     set in [node $pin]
     set levels [join [lmap other [dict get $model inputs] {
         expr {$other eq $pin ? [continue] : "$other=[input_level $model $state $other]"}
     }] " "]
-    set lines [list "* QUIET $index: $pin rises and falls ($levels)"]
-    lappend lines {*}[static_sources $model $corner $path [list $pin]]
+    set writes [expr {[dict size $before_rise] || [dict size $before_fall] ? ", with writes" : ""}]
+    set lines [list "* QUIET $index: $pin rises and falls ($levels)$writes"]
+    set moving [concat [list $pin] [dict keys $before_rise] [dict keys $before_fall]]
+    lappend lines {*}[static_sources $model $corner $path $moving]
     foreach output [dict get $model outputs] {
         lappend lines "alter cload_[node $output] = [number $load]"
     }
-    lappend lines "foreach n [indices $count]"
-    lappend lines \
+    set quick [expr {$quick_slew / 0.6}]
+    set gap [expr {2 * $settle_floor}]
+    lappend lines "foreach n [indices $count]" \
         "  let slew = ${slews_name}\[\$n\]" \
         "  let ramp = slew / 0.6" \
-        "  let r0 = [number [path_end $path]]" \
-        "  let r1 = r0 + ramp" \
-        "  let f0 = r1 + [number [expr {2 * $settle_floor}]]" \
+        "  let a0 = [number [path_end $path]]"
+    if {[dict size $before_rise]} {
+        lappend lines \
+            "  let a1 = a0 + [number $quick]" \
+            "  let a2 = a1 + [number $settle_floor]" \
+            "  let a3 = a2 + [number $quick]" \
+            "  let r0 = a3 + [number $gap]"
+    } else {
+        lappend lines "  let r0 = a0"
+    }
+    lappend lines "  let r1 = r0 + ramp"
+    if {[dict size $before_fall]} {
+        lappend lines \
+            "  let b0 = r1 + [number $gap]" \
+            "  let b1 = b0 + [number $quick]" \
+            "  let b2 = b1 + [number $settle_floor]" \
+            "  let b3 = b2 + [number $quick]" \
+            "  let f0 = b3 + [number $gap]" \
+            "  let tf = b0 - 1e-11"
+    } else {
+        lappend lines \
+            "  let f0 = r1 + [number $gap]" \
+            "  let tf = f0 - 1e-11"
+    }
+    lappend lines \
         "  let f1 = f0 + ramp" \
         "  let tw = r0 - 1e-11" \
-        "  let tf = f0 - 1e-11" \
+        "  let tg = f0 - 1e-11" \
         "  let tfirst = tf - 1e-12" \
-        "  let tend = f1 + [number [expr {2 * $settle_floor}]]" \
-        "  alter @v$in\[pwl\] = \[ [path_points $model $corner $path $pin] \$&r0 0 \$&r1 [dict get $corner vdd] \$&f0 [dict get $corner vdd] \$&f1 0 \]"
-    lappend lines {*}[lmap line [run_lines] {string cat "  " $line}]
-    lappend lines \
-        "  meas tran rise_supply integ i(vvdd) from=\$&tw to=\$&tf" \
-        "  meas tran rise_standing find i(vvdd) at=\$&tfirst" \
-        "  meas tran fall_supply integ i(vvdd) from=\$&tf to=\$&tend" \
-        "  meas tran fall_standing find i(vvdd) at=\$&tlast" \
+        "  let tend = f1 + [number $gap]" \
+        "  let tlast = tend - 1e-12"
+    foreach clock [lsort -unique [concat [dict keys $before_rise] [dict keys $before_fall]]] {
+        if {$clock eq $pin} {
+            continue
+        }
+        lappend lines "  alter @v[node $clock]\[pwl\] = \[ [path_points $model $corner $path $clock] [settle_points $corner $before_rise $clock a] [settle_points $corner $before_fall $clock b] \]"
+    }
+    lappend lines "  alter @v$in\[pwl\] = \[ [path_points $model $corner $path $pin] [settle_points $corner $before_rise $pin a] \$&r0 0 \$&r1 $vdd \$&f0 $vdd \$&f1 0 \]" \
+        "  let tmax = (tend - tw) / [number $quiet_steps]" \
+        "  tran 1e-12 \$&tend 0 \$&tmax" \
+        "  let transients = transients + 1" \
+        "  meas tran rise_start find v(qsupply) at=\$&tw" \
+        "  meas tran rise_stop find v(qsupply) at=\$&tf" \
+        "  meas tran fall_start find v(qsupply) at=\$&tg" \
+        "  meas tran fall_stop find v(qsupply) at=\$&tlast" \
         "  meas tran rise_input integ i(v$in) from=\$&tw to=\$&tf" \
         "  meas tran rise_input_standing find i(v$in) at=\$&tfirst" \
-        "  meas tran fall_input integ i(v$in) from=\$&tf to=\$&tend" \
+        "  meas tran fall_input integ i(v$in) from=\$&tg to=\$&tend" \
         "  meas tran fall_input_standing find i(v$in) at=\$&tlast" \
-        "  let rise_energy = -[number [dict get $corner vdd]] * (rise_supply - rise_standing * (tf - tw))" \
-        "  let fall_energy = -[number [dict get $corner vdd]] * (fall_supply - fall_standing * (tend - tf))" \
+        "  let rise_energy = -[number [expr {$vdd * $charge_scale}]] * (rise_stop - rise_start)" \
+        "  let fall_energy = -[number [expr {$vdd * $charge_scale}]] * (fall_stop - fall_start)" \
+        "  let rise_before = r0 + ramp / 2 - tw" \
+        "  let rise_after = tf - r0 - ramp / 2" \
+        "  let fall_before = f0 + ramp / 2 - tg" \
+        "  let fall_after = tlast - f0 - ramp / 2" \
         "  let rise_charge = -(rise_input - rise_input_standing * (tf - tw))" \
-        "  let fall_charge = -(fall_input - fall_input_standing * (tend - tf))"
+        "  let fall_charge = -(fall_input - fall_input_standing * (tend - tg))"
     set names {}
-    foreach vector {rise_energy fall_energy rise_charge fall_charge} {
+    foreach vector {rise_energy fall_energy rise_before rise_after fall_before fall_after rise_charge fall_charge} {
         lappend lines "  echo \"quiet.$index.$vector.\$n = \$&$vector\""
         lappend names quiet.$index.$vector
     }
     foreach output [dict get $model outputs] {
         set out [node $output]
-        lappend lines \
-            "  meas tran top_$out max v($out) from=\$&tw to=\$&tend" \
-            "  meas tran bottom_$out min v($out) from=\$&tw to=\$&tend" \
-            "  echo \"quiet.$index.top_$out.\$n = \$&top_$out\"" \
-            "  echo \"quiet.$index.bottom_$out.\$n = \$&bottom_$out\""
-        lappend names quiet.$index.top_$out quiet.$index.bottom_$out
+        foreach {edge from to} {rise tw tf fall tg tend} {
+            lappend lines \
+                "  meas tran ${edge}_top_$out max v($out) from=\$&$from to=\$&$to" \
+                "  meas tran ${edge}_bottom_$out min v($out) from=\$&$from to=\$&$to" \
+                "  echo \"quiet.$index.${edge}_top_$out.\$n = \$&${edge}_top_$out\"" \
+                "  echo \"quiet.$index.${edge}_bottom_$out.\$n = \$&${edge}_bottom_$out\""
+            lappend names quiet.$index.${edge}_top_$out quiet.$index.${edge}_bottom_$out
+        }
     }
     lappend lines "  destroy all" "end"
     list $lines $names
@@ -518,6 +591,9 @@ proc char::leakage_block {model corner tour load} {
 # output ends within 30% of its expected rail and an output that should stand
 # never moves half way, as signoff judges. Both ends are simulated first, so
 # a bracket that misses the limit fails the reading.
+# A pulse keeps the slope of its slew, and one narrower than its ramp is a
+# triangle that peaks at (ramp + gap) / (2 ramp) of the swing, so that its
+# width at 50% is still the gap, as in the cfgbit_timing bench.
 
 proc char::race_lines {model corner race label} {
     variable window
@@ -531,22 +607,21 @@ proc char::race_lines {model corner race label} {
     if {$kind eq "pulse"} {
         set closed [input_level $model $state [dict get $race clock]]
         set open [expr {1 - $closed}]
+        set points [path_points $model $corner $path [dict get $race clock]]
         lappend lines \
             "let a1 = base - rc / 2" \
             "let b2 = base + gap + rc / 2" \
-            "if gap lt rc" \
-            "  let m1 = base + gap - rc / 2" \
-            "  let m2 = base + rc / 2" \
-            "  let share = gap / rc" \
+            "let tw = a1 - 1e-11" \
+            "let tend = b2 + [number $window]" \
+            "if gap le rc" \
+            "  let m1 = base + gap / 2" \
+            "  let peak = [volts $corner $closed] + ([number [expr {$open ? $vdd : -$vdd}]]) * (rc + gap) / (2 * rc)" \
+            "  alter @v$clock\[pwl\] = \[ $points \$&a1 [volts $corner $closed] \$&m1 \$&peak \$&b2 [volts $corner $closed] \]" \
             "else" \
             "  let m1 = base + rc / 2" \
             "  let m2 = base + gap - rc / 2" \
-            "  let share = 1" \
-            "end" \
-            "let peak = [volts $corner $closed] + ([number [expr {$open ? $vdd : -$vdd}]]) * share" \
-            "let tw = a1 - 1e-11" \
-            "let tend = b2 + [number $window]" \
-            "alter @v$clock\[pwl\] = \[ [path_points $model $corner $path [dict get $race clock]] \$&a1 [volts $corner $closed] \$&m1 \$&peak \$&m2 \$&peak \$&b2 [volts $corner $closed] \]"
+            "  alter @v$clock\[pwl\] = \[ $points \$&a1 [volts $corner $closed] \$&m1 [volts $corner $open] \$&m2 [volts $corner $open] \$&b2 [volts $corner $closed] \]" \
+            "end"
     } else {
         set data_before [input_level $model $state [dict get $race data]]
         set clock_before [input_level $model $state [dict get $race clock]]
@@ -670,6 +745,7 @@ proc char::bisection_block {model corner race} {
 
 proc char::deck {cell corner plan netlist} {
     variable options
+    variable charge_scale
     set model [dict get $plan model]
     set grid [dict get $plan grid]
     set ports [ports $netlist $cell]
@@ -718,6 +794,17 @@ proc char::deck {cell corner plan netlist} {
     if {[dict size [dict get $model enables]]} {
         lappend lines ".model pull sw(vt=0.5 vh=0.1 ron=100 roff=1e15)"
     }
+
+    # The supply's charge, integrated by the simulator's own method. A meas
+    # integ of its current was 0.4% off on a resistor and, on the small sums
+    # of quiet toggles, off by more than the sum at 18.6 ps. The switch holds
+    # the integral at zero through each operating point.
+    lappend lines \
+        "fsupply 0 qsupply vvdd 1" \
+        "csupply qsupply 0 [number $charge_scale]" \
+        "ssupply qsupply 0 qreset 0 reset" \
+        "vqreset qreset 0 pwl(0 1 1e-12 0)" \
+        ".model reset sw(vt=0.5 vh=0.1 ron=1 roff=1e18)"
 
     set slews [dict get $grid slews]
     set loads [dict get $grid loads]
