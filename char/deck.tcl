@@ -398,13 +398,13 @@ proc char::pulse_leakage_block {model corner load} {
 # still settle there, and that current times the window made the energy of
 # pins that switch nothing slightly negative.
 namespace eval char {
-    variable quiet_steps 100    ;# per window
+    variable quiet_steps 100    ;# least time steps in a window
     variable charge_scale 1e-12 ;# farads: v(qsupply) is the supply's charge over this
 }
 
-# Pulse points that open and close the clocks, from time variable start.
+# Points that open the pin and close it again if it is among the clocks, at
+# the times start0 to start3.
 proc char::settle_points {corner clocks pin start} {
-    variable settle_floor
     if {![dict exists $clocks $pin]} {
         return {}
     }

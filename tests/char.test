@@ -602,6 +602,27 @@ test char-7.2 {the kit's three-state buffer: disable delays within 20% of its Li
     return $found
 } -result {cell_fall 59.0 1 cell_rise 181.0 1 enable 210.8 1}
 
+# dur_cfgbit_1 from the build outputs of make char: every RE to RB enable and
+# disable delay positive, at tt and ss.
+
+test char-7.3 {dur_cfgbit_1's RE to RB three-state delays are positive at every slew at tt and ss} -body {
+    set found {}
+    foreach corner {tt ss} {
+        set figures [char::read_figures [file join $root build char dur_cfgbit_1 $corner figures.tcl]]
+        foreach disable [dict get $figures disables] {
+            if {[dict get $disable related] eq "RE"} {
+                lappend found [llength [lmap delay [dict get $disable delay] {expr {$delay > 0 ? [continue] : $delay}}]]
+            }
+        }
+        foreach arc [dict get $figures arcs] {
+            if {[dict get $arc related] eq "RE"} {
+                lappend found [llength [lmap delay [concat {*}[dict get $arc delay]] {expr {$delay > 0 ? [continue] : $delay}}]]
+            }
+        }
+    }
+    return $found
+} -result {0 0 0 0 0 0 0 0}
+
 # INPUT PIN ENERGY
 # A on tcap_1 drives an inverter onto 20 fF and nothing else moves, so a
 # cycle of A takes that capacitor's C V^2 (28.8 fJ at 1.2 V) from the supply,
