@@ -736,6 +736,49 @@ proc timing::read_result {path} {
     return $body
 }
 
+# PULSE BENCH INCLUDE
+# benches/pulse.sp starts its pulse train from width_high on PA. It finds its
+# corner by vdd and temperature and interpolates at its own slew.
+
+proc timing::width_include {tables slews} {
+    variable corners
+    if {![llength $slews]} {
+        error "no pulse slews to write"
+    }
+    set last 0
+    foreach slew $slews {
+        if {![string is double -strict $slew] || $slew <= $last} {
+            error "pulse slews {$slews} do not rise from above zero"
+        }
+        set last $slew
+    }
+    set lines [list \
+        "* Written by benches/cfgbit_timing/timing.tcl from build/extracted/dur_cfgbit_1.spice." \
+        "* width_high on PA in seconds, one value per pulse slew; each corner's vdd and temperature" \
+        ".control" \
+        "compose width_slews values [lmap slew $slews {string cat $slew e-12}]"]
+    foreach name $corners {
+        if {![dict exists $tables $name PA width_high]} {
+            error "no width_high on PA at $name"
+        }
+        set widths [dict get $tables $name PA width_high]
+        if {[llength $widths] != [llength $slews]} {
+            error "width_high on PA at $name has [llength $widths] values for [llength $slews] slews"
+        }
+        foreach width $widths {
+            if {![string is double -strict $width] || $width <= 0} {
+                error "width_high on PA at $name is '$width'"
+            }
+        }
+        set corner [char::corner $name]
+        lappend lines \
+            "compose width_$name values [lmap width $widths {string cat $width e-12}]" \
+            "compose width_at_$name values [dict get $corner vdd] [dict get $corner temp]"
+    }
+    lappend lines ".endc"
+    join $lines \n
+}
+
 # SUMMARY
 # Each figure at the fastest D and pulse slews, and the largest anywhere on
 # the grid over the three copies.
@@ -767,7 +810,8 @@ proc timing::run {} {
     variable cell
     variable here
     set output [file join [file dirname [folder]] timing.tcl]
-    file delete $output
+    set include [file join [file dirname $output] width_high.sp]
+    file delete $output $include
     set wall [clock milliseconds]
     set channels {}
     foreach corner $corners {
@@ -801,6 +845,10 @@ proc timing::run {} {
         }
         dict set totals cpu [expr {[dict get $totals cpu] + [dict get $result stats cpu]}]
     }
+    set widths [width_include $tables $slews]
+    set chan [open $include w]
+    puts $chan $widths
+    close $chan
     set chan [open $output w]
     puts $chan [result_text $tables $slews]
     close $chan
@@ -814,7 +862,7 @@ proc timing::run {} {
         [dict get $totals sessions] [dict get $totals transients] [dict get $totals probes] \
         [expr {[dict get $totals cpu] / max(1, [dict get $totals transients])}] \
         [expr {[dict get $totals cpu] / 60}] [expr {([clock milliseconds] - $wall) / 1000.0}]]
-    puts "wrote $output"
+    puts "wrote $output and $include"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

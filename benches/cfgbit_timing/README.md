@@ -2,7 +2,7 @@
 
 signoff drives dur_cfgbit_1 with `vectors`, and with vectors it does not simulate the constraints of the cell. We therefore measure setup, hold and minimum pulse width on each pulse pin (PA, PB and PC) here, on the netlist that `signoff extract` writes, at tt (1.2 V, 25 C) and ss (1.08 V, 125 C).
 
-`make timing` runs both corners at once, one ngspice process each with one thread, and writes `build/char/dur_cfgbit_1/timing.tcl`. `timing::read_result` reads that file back.
+`make timing` runs both corners at once, one ngspice process each with one thread, and writes `build/char/dur_cfgbit_1/timing.tcl`. `timing::read_result` reads that file back. The same run writes `build/char/dur_cfgbit_1/width_high.sp`, which holds width_high on PA for each slew and corner as ngspice vectors. The pulse bench (`benches/pulse.sp`) includes it and starts its pulse train just below that width.
 
 ## Method
 
