@@ -36,109 +36,65 @@ vpc pc 0 pwl(0 0 {1n + 2 * skew} 0 {1n + 2 * skew + 40p} {supply} {1n + 2 * skew
 bupset xdut.a_s 0 i = strike(upset * (2 * value - 1) * 1p)
 
 .control
+* Q windows, each after a step of the sequence, and whether Q must hold
+* the inverse of value there
+compose window_from values 4e-9 5e-9 12e-9 20e-9 24e-9 32e-9
+compose window_to values 5e-9 9e-9 17e-9 21e-9 29e-9 33e-9
+compose window_inverse values 0 0 0 1 1 0
 let stale = 0
 let windows = 0
-let repaired = 0
+let unupset = 0
+let unwritten = 0
 foreach step 0 250p 500p 750p
   alterparam skew = $step
   foreach case 0 1
     alterparam upset = $case
-    alterparam value = $case
-    reset
-    tran 10p 33n
-    * upset runs must really flip copy A before the entry write repairs it
-    meas tran upset_a find v(xdut.a_s) at=8.9n
-    if $case eq 1
-      if upset_a > half
-        let repaired = repaired + 1
+    foreach stored 1 0
+      alterparam value = $stored
+      reset
+      tran 10p 33n
+
+      * copy A before the entry write: value when agreeing, its inverse when upset
+      meas tran copy_a find v(xdut.a_s) at=8.9n
+      let held = copy_a gt half
+      if $case eq 1
+        let unupset = unupset + (held eq $stored)
+      else
+        let unwritten = unwritten + (held ne $stored)
       end
-    end
-    * windows where Q must hold the value or its inverse
-    meas tran low1 min v(q) from=4n to=5n
-    meas tran high1 max v(q) from=4n to=5n
-    meas tran low2 min v(q) from=5n to=9n
-    meas tran high2 max v(q) from=5n to=9n
-    meas tran low3 min v(q) from=12n to=17n
-    meas tran high3 max v(q) from=12n to=17n
-    meas tran low4 min v(q) from=20n to=21n
-    meas tran high4 max v(q) from=20n to=21n
-    meas tran low5 min v(q) from=24n to=29n
-    meas tran high5 max v(q) from=24n to=29n
-    meas tran low6 min v(q) from=32n to=33n
-    meas tran high6 max v(q) from=32n to=33n
-    let expect = $case
-    let windows = windows + 1
-    if expect eq 1
-      if low1 < half
-        let stale = stale + 1
-      end
-    else
-      if high1 > half
-        let stale = stale + 1
-      end
-    end
-    let expect = $case
-    let windows = windows + 1
-    if expect eq 1
-      if low2 < half
-        let stale = stale + 1
-      end
-    else
-      if high2 > half
-        let stale = stale + 1
-      end
-    end
-    let expect = $case
-    let windows = windows + 1
-    if expect eq 1
-      if low3 < half
-        let stale = stale + 1
-      end
-    else
-      if high3 > half
-        let stale = stale + 1
-      end
-    end
-    let expect = 1 - $case
-    let windows = windows + 1
-    if expect eq 1
-      if low4 < half
-        let stale = stale + 1
-      end
-    else
-      if high4 > half
-        let stale = stale + 1
-      end
-    end
-    let expect = 1 - $case
-    let windows = windows + 1
-    if expect eq 1
-      if low5 < half
-        let stale = stale + 1
-      end
-    else
-      if high5 > half
-        let stale = stale + 1
-      end
-    end
-    let expect = $case
-    let windows = windows + 1
-    if expect eq 1
-      if low6 < half
-        let stale = stale + 1
-      end
-    else
-      if high6 > half
-        let stale = stale + 1
+
+      let w = 0
+      while w lt length(window_from)
+        let start = window_from[w]
+        let stop = window_to[w]
+        meas tran low min v(q) from=$&start to=$&stop
+        meas tran high max v(q) from=$&start to=$&stop
+        let expect = abs($stored - window_inverse[w])
+        let windows = windows + 1
+        if expect eq 1
+          let stale = stale + (low lt half)
+        else
+          let stale = stale + (high gt half)
+        end
+        let w = w + 1
       end
     end
   end
 end
-* An upset that did not take leaves the upset runs untested, so the figure is withheld.
+
+* A run whose copy A was not as its case needs leaves that case untested, so
+* the figure is withheld.
 echo "windows = $&windows"
-echo "unupset_runs = $&repaired"
-if repaired eq 0
-  echo "stale_q_events = $&stale"
+echo "unupset_runs = $&unupset"
+echo "unwritten_runs = $&unwritten"
+if unupset gt 0
+  echo "stale_q_events withheld: an upset run kept copy A at the stored value before the entry"
+else
+  if unwritten gt 0
+    echo "stale_q_events withheld: an agreeing run did not store the value in copy A"
+  else
+    echo "stale_q_events = $&stale"
+  end
 end
 .endc
 .end

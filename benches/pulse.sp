@@ -8,6 +8,12 @@ vdd vdd 0 {supply}
 vss vss 0 0
 vd d 0 pwl(0 {supply} 1n {supply})
 
+* The train starts from width_high of the timing testbench, which make timing
+* writes for every corner. The run finds its corner by vdd and temperature.
+.include $ROOT/build/char/dur_cfgbit_1/width_high.sp
+btemp temperature 0 v = temper
+rtemp temperature 0 1
+
 * CONFIGURATION GENERATOR
 vck ck 0 pwl(0 0 200p 0 300p {supply})
 xgen_cfg ck near_cfg vdd vss dur_pgen_2
@@ -59,7 +65,7 @@ xm4 d far_mode qm4 vdd vss dur_plat_1
 .control
 option klu
 let pairs = 5
-let lead = 0.82
+let below = 0.9
 let share = 0.04
 let setup = 100p
 let settle = 250p
@@ -94,13 +100,12 @@ foreach load $loads
   if min(width_$load, min(rise_$load, fall_$load)) lt 0
     let edged = 0
   end
-  let slowest_$load = 0
   let missed_$load = 0
 end
 let peak_pct = 100 * lowest / rail
 echo "peak_pct = $&peak_pct"
 
-* write delay of each latch
+* WRITE BY THE GENERATED PULSE
 let n = 1
 foreach node $latches
   set load = $owners[$&n]
@@ -109,30 +114,71 @@ foreach node $latches
   meas tran delay trig v(far_$load) val=$&half rise=1 targ v($node) val=$&half rise=1
   if delay lt 0
     let missed_$load = missed_$load + 1
-  else
-    let slowest_$load = max(slowest_$load, delay)
   end
 end
 let missed = missed_cfg + missed_mode
 echo "unwritten_latches = $&missed"
 
+let ready = edged
 if edged eq 0
   echo "margin withheld: P at a far latch gave no 50% width or no edges within the run"
-else
+end
+
+* WIDTH_HIGH AT THIS CORNER
+* The timing testbench drives equal edges, so its width is taken at the mean
+* of the generated rise and fall slews, between its two nearest slews.
+if ready eq 1
+  let run_temp = v(temperature)[0]
+  let matched = 0
+  foreach corner tt ss
+    let at = width_at_{$corner}
+    if abs(at[0] - rail) lt 1e-6 & abs(at[1] - run_temp) lt 1e-3
+      let matched = 1
+      let widths = width_{$corner}
+    end
+  end
+  if matched eq 0
+    let ready = 0
+    echo "margin withheld: width_high of the timing testbench holds no corner at this vdd and temperature"
+  else
+    foreach load $loads
+      let slew = (rise_$load + fall_$load) / 2
+      let expected_$load = -1
+      let k = 1
+      while k lt length(width_slews)
+        let low_slew = width_slews[k - 1]
+        let high_slew = width_slews[k]
+        if slew ge low_slew & slew le high_slew
+          let expected_$load = widths[k - 1] + (slew - low_slew) / (high_slew - low_slew) * (widths[k] - widths[k - 1])
+        end
+        let k = k + 1
+      end
+      if expected_$load lt 0
+        let ready = 0
+      end
+    end
+    let cfg_width_high_ps = expected_cfg * 1e12
+    let mode_width_high_ps = expected_mode * 1e12
+    print cfg_width_high_ps mode_width_high_ps
+    if ready eq 0
+      echo "margin withheld: the generated slew lies outside the slews of width_high"
+    end
+  end
+end
+
+if ready eq 1
 
   * TRAIN
-  * Pairs of pulses write 1 then 0, each pair one step wider than the last.
-  * The widths that write every latch lie at 0.89 to 1.15 of the slowest
-  * write delay of the generated pulse (P at 50% to the storage node at 50%),
-  * at both corners and in the tt samples, so the train starts at 0.82 of it. Where the generated pulse left a latch
+  * Pairs of pulses write 1 then 0, each pair one step wider than the last,
+  * from just below width_high. Where the generated pulse left a latch
   * unwritten the threshold lies above the generated width, so the train
   * starts there with coarser steps.
-  * Train pulses keep the slopes of the measured edges, so the narrow ones
-  * are triangles that stop short of the rail.
+  * Train pulses keep the slopes of the measured edges and stop at the
+  * generated peak, so the narrow ones are triangles below it.
   let span = 0
   foreach load $loads
     let step_$load = share * width_$load
-    let start_$load = lead * slowest_$load
+    let start_$load = below * expected_$load
     if missed_$load gt 0
       let step_$load = 4 * share * width_$load
       let start_$load = width_$load
@@ -148,8 +194,10 @@ else
   let mode_step_ps = step_mode * 1e12
   print cfg_start_ps cfg_step_ps mode_start_ps mode_step_ps
 
+  * D holds each value through its slot, the first from time 0.
   let pulses = 2 * pairs
   let data = 0 * vector(4 * pulses - 2)
+  let data[1] = rail
   let j = 2
   while j le pulses
     let k = 4 * j - 6
@@ -166,7 +214,7 @@ else
       let width = start_{$load} + floor((j - 1) / 2) * step_{$load}
       let t0 = (j - 1) * slot + setup
       let t50 = t0 + up_{$load} / 2 + width
-      let top = min(rail, half + rail * width / (up_{$load} + down_{$load}))
+      let top = min(peak_{$load}, half + rail * width / (up_{$load} + down_{$load}))
       let t1 = t0 + top / rail * up_{$load}
       let k = 8 * j - 6
       let points[k] = t0
@@ -261,7 +309,7 @@ else
     echo "margin withheld: a latch did not start at 0, flipped on a pulse that wrote its own value, or was not written both ways"
   else
     if bracketed eq 0
-      echo "margin withheld: the first pair of the train already wrote every latch both ways"
+      echo "margin withheld: the first pulse of each value already wrote every latch, so the train started too wide"
     else
       echo "margin_ps = $&margin_ps"
     end

@@ -1,7 +1,7 @@
 * dur_cfgbit_1 storage-node strikes of 1 pC in the full hardened and SEU-only modes
 
 .param supply={vdd}
-.param charge=1p
+.csparam charge=1p
 .param tau_fall=150p tau_rise=50p
 .param strike_at=3n
 .param skew=250p width=450p
@@ -59,11 +59,11 @@ foreach mode 250p 0
       if odd eq 0
         let holds = 1 - $stored
       end
-      if holds eq 1
-        alterparam q$node = 1p
-      else
-        alterparam q$node = -1p
+      let struck_charge = charge
+      if holds eq 0
+        let struck_charge = -charge
       end
+      alterparam q$node = $&struck_charge
       reset
       tran 5p 6n
       meas tran before find v(q) at=2.9n
@@ -99,12 +99,19 @@ foreach mode 250p 0
     end
   end
 end
-* A run whose write failed can't judge its strike, so the figure is withheld.
+* A run whose write failed, or whose strike left its copy as it was, can't
+* show an unmasked strike, so the figure is withheld.
 echo "strikes = $&runs"
 echo "unwritten_runs = $&unwritten"
 echo "flipped_copies = $&flipped"
-if unwritten eq 0
-  echo "unmasked_strikes = $&unmasked"
+if unwritten gt 0
+  echo "unmasked_strikes withheld: a write before the strike did not store its value"
+else
+  if flipped lt runs
+    echo "unmasked_strikes withheld: a strike did not flip the copy it struck"
+  else
+    echo "unmasked_strikes = $&unmasked"
+  end
 end
 .endc
 .end
