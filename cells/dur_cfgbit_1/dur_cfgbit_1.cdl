@@ -1,6 +1,7 @@
 * dur_cfgbit_1 three pulse latches on PA, PB and PC, a majority voter with a non-redundant mode, and a three-state readback
 .param wn=0.74u wp=1.12u wni=0.50u wpi=0.75u wk=0.30u lk=0.13u wno=0.74u wpo=1.12u
 .param wnv=0.52u wpv=0.60u wnq=0.52u wpq=0.80u wnr=0.52u wpr=0.60u
+.param wne=0.30u wpe=0.80u wne2=0.30u wpe2=0.60u
 .subckt dur_cfgbit_1 D PA PB PC NRM RE Q RB VDD VSS
 * copy A
 MAC a_pb PA VSS VSS sg13_lv_nmos w=wni l=0.13u
@@ -72,10 +73,15 @@ MPM2 z2 NRM VDD VDD sg13_lv_pmos w=wpv l=0.13u
 MNQ Q y VSS VSS sg13_lv_nmos w=wnq l=0.13u
 MPQ Q y VDD VDD sg13_lv_pmos w=wpq l=0.13u
 * readback, RB drives the inverse of y while RE is high
-MNE ren RE VSS VSS sg13_lv_nmos w=wnr l=0.13u
-MPE ren RE VDD VDD sg13_lv_pmos w=wpr l=0.13u
+* MNR2 takes RE through two inverters and MPR2 through one. RE itself on a
+* stack gate would switch the stack before a slow RE edge reaches 50%, which
+* gives a negative delay from RE.
+MNE ren RE VSS VSS sg13_lv_nmos w=wne l=0.13u
+MPE ren RE VDD VDD sg13_lv_pmos w=wpe l=0.13u
+MNE2 reb ren VSS VSS sg13_lv_nmos w=wne2 l=0.13u
+MPE2 reb ren VDD VDD sg13_lv_pmos w=wpe2 l=0.13u
 MNR1 t y VSS VSS sg13_lv_nmos w=wnr l=0.13u
-MNR2 RB RE t VSS sg13_lv_nmos w=wnr l=0.13u
+MNR2 RB reb t VSS sg13_lv_nmos w=wnr l=0.13u
 MPR1 r y VDD VDD sg13_lv_pmos w=wpr l=0.13u
 MPR2 RB ren r VDD sg13_lv_pmos w=wpr l=0.13u
 .ends

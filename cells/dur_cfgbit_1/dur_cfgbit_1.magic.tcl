@@ -3,13 +3,13 @@ drc off
 file delete -force dur_cfgbit_1.mag dur_cfgbit_1.ext
 load dur_cfgbit_1 -silent
 snap internal
-box 0.000um -0.220um 27.360um 0.220um
+box 0.000um -0.220um 27.840um 0.220um
 paint m1
-box 0.000um 3.560um 27.360um 4.000um
+box 0.000um 3.560um 27.840um 4.000um
 paint m1
-box 0.000um -0.150um 27.360um 0.150um
+box 0.000um -0.150um 27.840um 0.150um
 paint psd
-box 0.000um 3.630um 27.360um 3.930um
+box 0.000um 3.630um 27.840um 3.930um
 paint nsd
 box 0.160um -0.080um 0.320um 0.080um
 paint psc
@@ -239,7 +239,11 @@ box 27.040um -0.080um 27.200um 0.080um
 paint psc
 box 27.040um 3.700um 27.200um 3.860um
 paint nsc
-box -0.240um 1.750um 27.600um 4.170um
+box 27.520um -0.080um 27.680um 0.080um
+paint psc
+box 27.520um 3.700um 27.680um 3.860um
+paint nsc
+box -0.240um 1.750um 28.080um 4.170um
 paint nwell
 box 0.120um 0.480um 1.110um 0.980um
 paint ndiff
@@ -482,487 +486,487 @@ port class input
 port use signal
 box 4.175um 1.575um 4.945um 1.785um
 label qa c m1
-box 20.970um 0.480um 21.960um 0.980um
+box 21.450um 0.480um 22.440um 0.980um
 paint ndiff
-box 20.570um 0.480um 21.200um 1.220um
+box 21.050um 0.480um 21.680um 1.220um
 paint ndiff
-box 19.975um 0.480um 20.840um 1.220um
+box 20.455um 0.480um 21.320um 1.220um
 paint ndiff
-box 19.420um 0.480um 20.440um 0.780um
+box 19.900um 0.480um 20.920um 0.780um
 paint ndiff
-box 18.850um 0.480um 19.730um 0.780um
+box 19.330um 0.480um 20.210um 0.780um
 paint ndiff
-box 18.320um 0.480um 19.220um 0.980um
+box 18.800um 0.480um 19.700um 0.980um
 paint ndiff
-box 20.970um 2.550um 21.960um 3.300um
+box 21.450um 2.550um 22.440um 3.300um
 paint pdiff
-box 20.570um 2.180um 21.360um 3.300um
+box 21.050um 2.180um 21.840um 3.300um
 paint pdiff
-box 19.930um 2.180um 20.840um 3.300um
+box 20.410um 2.180um 21.320um 3.300um
 paint pdiff
-box 19.420um 3.000um 20.440um 3.300um
+box 19.900um 3.000um 20.920um 3.300um
 paint pdiff
-box 18.850um 3.000um 19.730um 3.300um
+box 19.330um 3.000um 20.210um 3.300um
 paint pdiff
-box 18.320um 2.550um 19.220um 3.300um
+box 18.800um 2.550um 19.700um 3.300um
 paint pdiff
-box 17.180um 0.480um 18.110um 1.220um
+box 17.660um 0.480um 18.590um 1.220um
 paint ndiff
-box 17.180um 2.180um 18.110um 3.300um
+box 17.660um 2.180um 18.590um 3.300um
 paint pdiff
-box 21.430um 0.300um 21.560um 3.480um
+box 21.910um 0.300um 22.040um 3.480um
 paint poly
-box 20.840um 0.300um 20.970um 3.480um
+box 21.320um 0.300um 21.450um 3.480um
 paint poly
-box 19.290um 0.300um 19.420um 3.480um
+box 19.770um 0.300um 19.900um 3.480um
 paint poly
-box 18.720um 0.300um 18.850um 3.480um
+box 19.200um 0.300um 19.330um 3.480um
 paint poly
-box 17.580um 0.300um 17.710um 3.480um
+box 18.060um 0.300um 18.190um 3.480um
 paint poly
-box 21.270um 1.110um 21.570um 1.410um
+box 21.750um 1.110um 22.050um 1.410um
 paint poly
-box 21.340um 1.180um 21.500um 1.340um
+box 21.820um 1.180um 21.980um 1.340um
 paint pc
-box 21.340um 1.130um 21.500um 1.390um
+box 21.820um 1.130um 21.980um 1.390um
 paint m1
-box 21.270um 1.110um 21.570um 1.410um
+box 21.750um 1.110um 22.050um 1.410um
 paint poly
-box 20.755um 1.530um 21.055um 1.830um
+box 21.235um 1.530um 21.535um 1.830um
 paint poly
-box 20.825um 1.600um 20.985um 1.760um
+box 21.305um 1.600um 21.465um 1.760um
 paint pc
-box 20.825um 1.550um 20.985um 1.810um
+box 21.305um 1.550um 21.465um 1.810um
 paint m1
-box 20.755um 1.530um 21.055um 1.830um
+box 21.235um 1.530um 21.535um 1.830um
 paint poly
-box 19.205um 1.530um 19.505um 1.830um
+box 19.685um 1.530um 19.985um 1.830um
 paint poly
-box 19.275um 1.600um 19.435um 1.760um
+box 19.755um 1.600um 19.915um 1.760um
 paint pc
-box 19.275um 1.550um 19.435um 1.810um
+box 19.755um 1.550um 19.915um 1.810um
 paint m1
-box 19.205um 1.530um 19.505um 1.830um
+box 19.685um 1.530um 19.985um 1.830um
 paint poly
-box 18.710um 2.180um 19.010um 2.480um
+box 19.190um 2.180um 19.490um 2.480um
 paint poly
-box 18.780um 2.250um 18.940um 2.410um
+box 19.260um 2.250um 19.420um 2.410um
 paint pc
-box 18.780um 2.200um 18.940um 2.460um
+box 19.260um 2.200um 19.420um 2.460um
 paint m1
-box 18.710um 2.180um 19.010um 2.480um
+box 19.190um 2.180um 19.490um 2.480um
 paint poly
-box 17.580um 1.850um 18.850um 1.980um
+box 18.060um 1.850um 19.330um 1.980um
 paint poly
-box 20.440um 0.300um 20.570um 1.610um
+box 20.920um 0.300um 21.050um 1.610um
 paint poly
-box 20.085um 1.310um 20.570um 1.610um
+box 20.565um 1.310um 21.050um 1.610um
 paint poly
-box 19.730um 1.480um 20.570um 1.610um
+box 20.210um 1.480um 21.050um 1.610um
 paint poly
-box 19.730um 1.480um 19.860um 3.480um
+box 20.210um 1.480um 20.340um 3.480um
 paint poly
-box 20.085um 1.310um 20.385um 1.610um
+box 20.565um 1.310um 20.865um 1.610um
 paint poly
-box 20.155um 1.380um 20.315um 1.540um
+box 20.635um 1.380um 20.795um 1.540um
 paint pc
-box 20.155um 1.330um 20.315um 1.590um
+box 20.635um 1.330um 20.795um 1.590um
 paint m1
-box 20.085um 1.790um 20.570um 2.090um
+box 20.565um 1.790um 21.050um 2.090um
 paint poly
-box 20.440um 1.790um 20.570um 3.480um
+box 20.920um 1.790um 21.050um 3.480um
 paint poly
-box 20.085um 1.790um 20.385um 2.090um
+box 20.565um 1.790um 20.865um 2.090um
 paint poly
-box 20.155um 1.860um 20.315um 2.020um
+box 20.635um 1.860um 20.795um 2.020um
 paint pc
-box 20.155um 1.810um 20.315um 2.070um
+box 20.635um 1.810um 20.795um 2.070um
 paint m1
-box 19.730um 0.300um 19.860um 1.020um
+box 20.210um 0.300um 20.340um 1.020um
 paint poly
-box 19.605um 0.870um 19.905um 1.170um
+box 20.085um 0.870um 20.385um 1.170um
 paint poly
-box 19.675um 0.940um 19.835um 1.100um
+box 20.155um 0.940um 20.315um 1.100um
 paint pc
-box 19.675um 0.890um 19.835um 1.150um
+box 20.155um 0.890um 20.315um 1.150um
 paint m1
-box 21.120um 0.650um 21.280um 0.810um
+box 21.600um 0.650um 21.760um 0.810um
 paint ndc
-box 21.120um 0.600um 21.280um 0.860um
+box 21.600um 0.600um 21.760um 0.860um
 paint m1
-box 21.120um 0.000um 21.280um 0.860um
+box 21.600um 0.000um 21.760um 0.860um
 paint m1
-box 21.120um 2.570um 21.280um 2.730um
+box 21.600um 2.570um 21.760um 2.730um
 paint pdc
-box 21.120um 2.910um 21.280um 3.070um
+box 21.600um 2.910um 21.760um 3.070um
 paint pdc
-box 21.120um 2.520um 21.280um 3.120um
+box 21.600um 2.520um 21.760um 3.120um
 paint m1
-box 21.120um 2.520um 21.280um 3.780um
+box 21.600um 2.520um 21.760um 3.780um
 paint m1
-box 18.990um 0.650um 19.150um 0.810um
+box 19.470um 0.650um 19.630um 0.810um
 paint ndc
-box 18.990um 0.600um 19.150um 0.860um
+box 19.470um 0.600um 19.630um 0.860um
 paint m1
-box 18.990um 0.000um 19.150um 0.860um
+box 19.470um 0.000um 19.630um 0.860um
 paint m1
-box 18.990um 2.950um 19.150um 3.110um
+box 19.470um 2.950um 19.630um 3.110um
 paint pdc
-box 18.990um 2.900um 19.150um 3.160um
+box 19.470um 2.900um 19.630um 3.160um
 paint m1
-box 18.990um 2.900um 19.150um 3.780um
+box 19.470um 2.900um 19.630um 3.780um
 paint m1
-box 17.830um 0.600um 17.990um 0.760um
+box 18.310um 0.600um 18.470um 0.760um
 paint ndc
-box 17.830um 0.940um 17.990um 1.100um
+box 18.310um 0.940um 18.470um 1.100um
 paint ndc
-box 17.830um 0.550um 17.990um 1.150um
+box 18.310um 0.550um 18.470um 1.150um
 paint m1
-box 17.830um 0.000um 17.990um 1.150um
+box 18.310um 0.000um 18.470um 1.150um
 paint m1
-box 17.830um 2.320um 17.990um 2.480um
+box 18.310um 2.320um 18.470um 2.480um
 paint pdc
-box 17.830um 2.660um 17.990um 2.820um
+box 18.310um 2.660um 18.470um 2.820um
 paint pdc
-box 17.830um 3.000um 17.990um 3.160um
+box 18.310um 3.000um 18.470um 3.160um
 paint pdc
-box 17.830um 2.270um 17.990um 3.210um
+box 18.310um 2.270um 18.470um 3.210um
 paint m1
-box 17.830um 2.270um 17.990um 3.780um
+box 18.310um 2.270um 18.470um 3.780um
 paint m1
-box 21.680um 0.650um 21.840um 0.810um
+box 22.160um 0.650um 22.320um 0.810um
 paint ndc
-box 21.680um 0.600um 21.840um 0.860um
+box 22.160um 0.600um 22.320um 0.860um
 paint m1
-box 21.680um 2.675um 21.840um 2.835um
+box 22.160um 2.675um 22.320um 2.835um
 paint pdc
-box 21.680um 3.015um 21.840um 3.175um
+box 22.160um 3.015um 22.320um 3.175um
 paint pdc
-box 21.680um 2.625um 21.840um 3.225um
+box 22.160um 2.625um 22.320um 3.225um
 paint m1
-box 21.680um 0.600um 21.840um 3.225um
+box 22.160um 0.600um 22.320um 3.225um
 paint m1
-box 19.675um 2.020um 21.840um 2.180um
+box 20.155um 2.020um 22.320um 2.180um
 paint m1
-box 19.675um 0.890um 19.835um 2.180um
+box 20.155um 0.890um 20.315um 2.180um
 paint m1
-box 20.155um 1.810um 20.315um 2.100um
+box 20.635um 1.810um 20.795um 2.100um
 paint m1
-box 20.070um 0.560um 20.230um 0.720um
+box 20.550um 0.560um 20.710um 0.720um
 paint ndc
-box 20.070um 0.510um 20.230um 0.770um
+box 20.550um 0.510um 20.710um 0.770um
 paint m1
-box 20.070um 2.595um 20.230um 2.755um
+box 20.550um 2.595um 20.710um 2.755um
 paint pdc
-box 20.070um 2.935um 20.230um 3.095um
+box 20.550um 2.935um 20.710um 3.095um
 paint pdc
-box 20.070um 2.545um 20.230um 3.145um
+box 20.550um 2.545um 20.710um 3.145um
 paint m1
-box 20.050um 0.580um 20.250um 0.780um
+box 20.530um 0.580um 20.730um 0.780um
 paint v1
-box 20.005um 0.575um 20.295um 0.785um
+box 20.485um 0.575um 20.775um 0.785um
 paint m1
-box 20.005um 0.580um 20.295um 0.780um
+box 20.485um 0.580um 20.775um 0.780um
 paint m2
-box 20.005um 0.450um 20.295um 0.785um
+box 20.485um 0.450um 20.775um 0.785um
 paint m1
-box 20.050um 2.420um 20.250um 2.620um
+box 20.530um 2.420um 20.730um 2.620um
 paint v1
-box 20.005um 2.415um 20.295um 2.625um
+box 20.485um 2.415um 20.775um 2.625um
 paint m1
-box 20.005um 2.420um 20.295um 2.620um
+box 20.485um 2.420um 20.775um 2.620um
 paint m2
-box 20.050um 0.680um 20.250um 2.520um
+box 20.530um 0.680um 20.730um 2.520um
 paint m2
-box 18.780um 2.440um 20.295um 2.600um
+box 19.260um 2.440um 20.775um 2.600um
 paint m1
-box 18.940um 2.44um 20.005um 2.6um
+box 19.420um 2.44um 20.485um 2.6um
 label b_sb c m1
-box 18.440um 0.650um 18.600um 0.810um
+box 18.920um 0.650um 19.080um 0.810um
 paint ndc
-box 18.440um 0.600um 18.600um 0.860um
+box 18.920um 0.600um 19.080um 0.860um
 paint m1
-box 18.440um 2.675um 18.600um 2.835um
+box 18.920um 2.675um 19.080um 2.835um
 paint pdc
-box 18.440um 3.015um 18.600um 3.175um
+box 18.920um 3.015um 19.080um 3.175um
 paint pdc
-box 18.440um 2.625um 18.600um 3.225um
+box 18.920um 2.625um 19.080um 3.225um
 paint m1
-box 18.440um 0.600um 18.600um 3.225um
+box 18.920um 0.600um 19.080um 3.225um
 paint m1
-box 18.520um 1.600um 19.435um 1.760um
+box 19.000um 1.600um 19.915um 1.760um
 paint m1
-box 18.440um 0.9um 18.600um 1.4um
+box 18.920um 0.9um 19.080um 1.4um
 label b_s c m1
-box 17.300um 0.600um 17.460um 0.760um
+box 17.780um 0.600um 17.940um 0.760um
 paint ndc
-box 17.300um 0.940um 17.460um 1.100um
+box 17.780um 0.940um 17.940um 1.100um
 paint ndc
-box 17.300um 0.550um 17.460um 1.150um
+box 17.780um 0.550um 17.940um 1.150um
 paint m1
-box 17.300um 2.320um 17.460um 2.480um
+box 17.780um 2.320um 17.940um 2.480um
 paint pdc
-box 17.300um 2.660um 17.460um 2.820um
+box 17.780um 2.660um 17.940um 2.820um
 paint pdc
-box 17.300um 3.000um 17.460um 3.160um
+box 17.780um 3.000um 17.940um 3.160um
 paint pdc
-box 17.300um 2.270um 17.460um 3.210um
+box 17.780um 2.270um 17.940um 3.210um
 paint m1
-box 17.300um 0.550um 17.460um 3.210um
+box 17.780um 0.550um 17.940um 3.210um
 paint m1
-box 17.135um 1.575um 17.905um 1.785um
+box 17.615um 1.575um 18.385um 1.785um
 paint m1
-box 20.495um 1.575um 21.265um 1.785um
+box 20.975um 1.575um 21.745um 1.785um
 paint m1
-box 20.155um 1.155um 21.500um 1.365um
+box 20.635um 1.155um 21.980um 1.365um
 paint m1
-box 20.155um 1.155um 21.500um 1.365um
+box 20.635um 1.155um 21.980um 1.365um
 label PB c m1
 port make 3
 port class input
 port use signal
-box 17.135um 1.575um 17.905um 1.785um
+box 17.615um 1.575um 18.385um 1.785um
 label qb c m1
-box 26.250um 0.480um 27.240um 0.980um
+box 26.730um 0.480um 27.720um 0.980um
 paint ndiff
-box 25.850um 0.480um 26.480um 1.220um
+box 26.330um 0.480um 26.960um 1.220um
 paint ndiff
-box 25.255um 0.480um 26.120um 1.220um
+box 25.735um 0.480um 26.600um 1.220um
 paint ndiff
-box 24.700um 0.480um 25.720um 0.780um
+box 25.180um 0.480um 26.200um 0.780um
 paint ndiff
-box 24.130um 0.480um 25.010um 0.780um
+box 24.610um 0.480um 25.490um 0.780um
 paint ndiff
-box 23.600um 0.480um 24.500um 0.980um
+box 24.080um 0.480um 24.980um 0.980um
 paint ndiff
-box 26.250um 2.550um 27.240um 3.300um
+box 26.730um 2.550um 27.720um 3.300um
 paint pdiff
-box 25.850um 2.180um 26.640um 3.300um
+box 26.330um 2.180um 27.120um 3.300um
 paint pdiff
-box 25.210um 2.180um 26.120um 3.300um
+box 25.690um 2.180um 26.600um 3.300um
 paint pdiff
-box 24.700um 3.000um 25.720um 3.300um
+box 25.180um 3.000um 26.200um 3.300um
 paint pdiff
-box 24.130um 3.000um 25.010um 3.300um
+box 24.610um 3.000um 25.490um 3.300um
 paint pdiff
-box 23.600um 2.550um 24.500um 3.300um
+box 24.080um 2.550um 24.980um 3.300um
 paint pdiff
-box 22.460um 0.480um 23.390um 1.220um
+box 22.940um 0.480um 23.870um 1.220um
 paint ndiff
-box 22.460um 2.180um 23.390um 3.300um
+box 22.940um 2.180um 23.870um 3.300um
 paint pdiff
-box 26.710um 0.300um 26.840um 3.480um
+box 27.190um 0.300um 27.320um 3.480um
 paint poly
-box 26.120um 0.300um 26.250um 3.480um
+box 26.600um 0.300um 26.730um 3.480um
 paint poly
-box 24.570um 0.300um 24.700um 3.480um
+box 25.050um 0.300um 25.180um 3.480um
 paint poly
-box 24.000um 0.300um 24.130um 3.480um
+box 24.480um 0.300um 24.610um 3.480um
 paint poly
-box 22.860um 0.300um 22.990um 3.480um
+box 23.340um 0.300um 23.470um 3.480um
 paint poly
-box 26.550um 1.110um 26.850um 1.410um
+box 27.030um 1.110um 27.330um 1.410um
 paint poly
-box 26.620um 1.180um 26.780um 1.340um
+box 27.100um 1.180um 27.260um 1.340um
 paint pc
-box 26.620um 1.130um 26.780um 1.390um
+box 27.100um 1.130um 27.260um 1.390um
 paint m1
-box 26.550um 1.110um 26.850um 1.410um
+box 27.030um 1.110um 27.330um 1.410um
 paint poly
-box 26.035um 1.530um 26.335um 1.830um
+box 26.515um 1.530um 26.815um 1.830um
 paint poly
-box 26.105um 1.600um 26.265um 1.760um
+box 26.585um 1.600um 26.745um 1.760um
 paint pc
-box 26.105um 1.550um 26.265um 1.810um
+box 26.585um 1.550um 26.745um 1.810um
 paint m1
-box 26.035um 1.530um 26.335um 1.830um
+box 26.515um 1.530um 26.815um 1.830um
 paint poly
-box 24.485um 1.530um 24.785um 1.830um
+box 24.965um 1.530um 25.265um 1.830um
 paint poly
-box 24.555um 1.600um 24.715um 1.760um
+box 25.035um 1.600um 25.195um 1.760um
 paint pc
-box 24.555um 1.550um 24.715um 1.810um
+box 25.035um 1.550um 25.195um 1.810um
 paint m1
-box 24.485um 1.530um 24.785um 1.830um
+box 24.965um 1.530um 25.265um 1.830um
 paint poly
-box 23.990um 2.180um 24.290um 2.480um
+box 24.470um 2.180um 24.770um 2.480um
 paint poly
-box 24.060um 2.250um 24.220um 2.410um
+box 24.540um 2.250um 24.700um 2.410um
 paint pc
-box 24.060um 2.200um 24.220um 2.460um
+box 24.540um 2.200um 24.700um 2.460um
 paint m1
-box 23.990um 2.180um 24.290um 2.480um
+box 24.470um 2.180um 24.770um 2.480um
 paint poly
-box 22.860um 1.850um 24.130um 1.980um
+box 23.340um 1.850um 24.610um 1.980um
 paint poly
-box 25.720um 0.300um 25.850um 1.610um
+box 26.200um 0.300um 26.330um 1.610um
 paint poly
-box 25.365um 1.310um 25.850um 1.610um
+box 25.845um 1.310um 26.330um 1.610um
 paint poly
-box 25.010um 1.480um 25.850um 1.610um
+box 25.490um 1.480um 26.330um 1.610um
 paint poly
-box 25.010um 1.480um 25.140um 3.480um
+box 25.490um 1.480um 25.620um 3.480um
 paint poly
-box 25.365um 1.310um 25.665um 1.610um
+box 25.845um 1.310um 26.145um 1.610um
 paint poly
-box 25.435um 1.380um 25.595um 1.540um
+box 25.915um 1.380um 26.075um 1.540um
 paint pc
-box 25.435um 1.330um 25.595um 1.590um
+box 25.915um 1.330um 26.075um 1.590um
 paint m1
-box 25.365um 1.790um 25.850um 2.090um
+box 25.845um 1.790um 26.330um 2.090um
 paint poly
-box 25.720um 1.790um 25.850um 3.480um
+box 26.200um 1.790um 26.330um 3.480um
 paint poly
-box 25.365um 1.790um 25.665um 2.090um
+box 25.845um 1.790um 26.145um 2.090um
 paint poly
-box 25.435um 1.860um 25.595um 2.020um
+box 25.915um 1.860um 26.075um 2.020um
 paint pc
-box 25.435um 1.810um 25.595um 2.070um
+box 25.915um 1.810um 26.075um 2.070um
 paint m1
-box 25.010um 0.300um 25.140um 1.020um
+box 25.490um 0.300um 25.620um 1.020um
 paint poly
-box 24.885um 0.870um 25.185um 1.170um
+box 25.365um 0.870um 25.665um 1.170um
 paint poly
-box 24.955um 0.940um 25.115um 1.100um
+box 25.435um 0.940um 25.595um 1.100um
 paint pc
-box 24.955um 0.890um 25.115um 1.150um
+box 25.435um 0.890um 25.595um 1.150um
 paint m1
-box 26.400um 0.650um 26.560um 0.810um
+box 26.880um 0.650um 27.040um 0.810um
 paint ndc
-box 26.400um 0.600um 26.560um 0.860um
+box 26.880um 0.600um 27.040um 0.860um
 paint m1
-box 26.400um 0.000um 26.560um 0.860um
+box 26.880um 0.000um 27.040um 0.860um
 paint m1
-box 26.400um 2.570um 26.560um 2.730um
+box 26.880um 2.570um 27.040um 2.730um
 paint pdc
-box 26.400um 2.910um 26.560um 3.070um
+box 26.880um 2.910um 27.040um 3.070um
 paint pdc
-box 26.400um 2.520um 26.560um 3.120um
+box 26.880um 2.520um 27.040um 3.120um
 paint m1
-box 26.400um 2.520um 26.560um 3.780um
+box 26.880um 2.520um 27.040um 3.780um
 paint m1
-box 24.270um 0.650um 24.430um 0.810um
+box 24.750um 0.650um 24.910um 0.810um
 paint ndc
-box 24.270um 0.600um 24.430um 0.860um
+box 24.750um 0.600um 24.910um 0.860um
 paint m1
-box 24.270um 0.000um 24.430um 0.860um
+box 24.750um 0.000um 24.910um 0.860um
 paint m1
-box 24.270um 2.950um 24.430um 3.110um
+box 24.750um 2.950um 24.910um 3.110um
 paint pdc
-box 24.270um 2.900um 24.430um 3.160um
+box 24.750um 2.900um 24.910um 3.160um
 paint m1
-box 24.270um 2.900um 24.430um 3.780um
+box 24.750um 2.900um 24.910um 3.780um
 paint m1
-box 23.110um 0.600um 23.270um 0.760um
+box 23.590um 0.600um 23.750um 0.760um
 paint ndc
-box 23.110um 0.940um 23.270um 1.100um
+box 23.590um 0.940um 23.750um 1.100um
 paint ndc
-box 23.110um 0.550um 23.270um 1.150um
+box 23.590um 0.550um 23.750um 1.150um
 paint m1
-box 23.110um 0.000um 23.270um 1.150um
+box 23.590um 0.000um 23.750um 1.150um
 paint m1
-box 23.110um 2.320um 23.270um 2.480um
+box 23.590um 2.320um 23.750um 2.480um
 paint pdc
-box 23.110um 2.660um 23.270um 2.820um
+box 23.590um 2.660um 23.750um 2.820um
 paint pdc
-box 23.110um 3.000um 23.270um 3.160um
+box 23.590um 3.000um 23.750um 3.160um
 paint pdc
-box 23.110um 2.270um 23.270um 3.210um
+box 23.590um 2.270um 23.750um 3.210um
 paint m1
-box 23.110um 2.270um 23.270um 3.780um
+box 23.590um 2.270um 23.750um 3.780um
 paint m1
-box 26.960um 0.650um 27.120um 0.810um
+box 27.440um 0.650um 27.600um 0.810um
 paint ndc
-box 26.960um 0.600um 27.120um 0.860um
+box 27.440um 0.600um 27.600um 0.860um
 paint m1
-box 26.960um 2.675um 27.120um 2.835um
+box 27.440um 2.675um 27.600um 2.835um
 paint pdc
-box 26.960um 3.015um 27.120um 3.175um
+box 27.440um 3.015um 27.600um 3.175um
 paint pdc
-box 26.960um 2.625um 27.120um 3.225um
+box 27.440um 2.625um 27.600um 3.225um
 paint m1
-box 26.960um 0.600um 27.120um 3.225um
+box 27.440um 0.600um 27.600um 3.225um
 paint m1
-box 24.955um 2.020um 27.120um 2.180um
+box 25.435um 2.020um 27.600um 2.180um
 paint m1
-box 24.955um 0.890um 25.115um 2.180um
+box 25.435um 0.890um 25.595um 2.180um
 paint m1
-box 25.435um 1.810um 25.595um 2.100um
+box 25.915um 1.810um 26.075um 2.100um
 paint m1
-box 25.350um 0.560um 25.510um 0.720um
+box 25.830um 0.560um 25.990um 0.720um
 paint ndc
-box 25.350um 0.510um 25.510um 0.770um
+box 25.830um 0.510um 25.990um 0.770um
 paint m1
-box 25.350um 2.595um 25.510um 2.755um
+box 25.830um 2.595um 25.990um 2.755um
 paint pdc
-box 25.350um 2.935um 25.510um 3.095um
+box 25.830um 2.935um 25.990um 3.095um
 paint pdc
-box 25.350um 2.545um 25.510um 3.145um
+box 25.830um 2.545um 25.990um 3.145um
 paint m1
-box 25.330um 0.580um 25.530um 0.780um
+box 25.810um 0.580um 26.010um 0.780um
 paint v1
-box 25.285um 0.575um 25.575um 0.785um
+box 25.765um 0.575um 26.055um 0.785um
 paint m1
-box 25.285um 0.580um 25.575um 0.780um
+box 25.765um 0.580um 26.055um 0.780um
 paint m2
-box 25.285um 0.450um 25.575um 0.785um
+box 25.765um 0.450um 26.055um 0.785um
 paint m1
-box 25.330um 2.420um 25.530um 2.620um
+box 25.810um 2.420um 26.010um 2.620um
 paint v1
-box 25.285um 2.415um 25.575um 2.625um
+box 25.765um 2.415um 26.055um 2.625um
 paint m1
-box 25.285um 2.420um 25.575um 2.620um
+box 25.765um 2.420um 26.055um 2.620um
 paint m2
-box 25.330um 0.680um 25.530um 2.520um
+box 25.810um 0.680um 26.010um 2.520um
 paint m2
-box 24.060um 2.440um 25.575um 2.600um
+box 24.540um 2.440um 26.055um 2.600um
 paint m1
-box 24.220um 2.44um 25.285um 2.6um
+box 24.700um 2.44um 25.765um 2.6um
 label c_sb c m1
-box 23.720um 0.650um 23.880um 0.810um
+box 24.200um 0.650um 24.360um 0.810um
 paint ndc
-box 23.720um 0.600um 23.880um 0.860um
+box 24.200um 0.600um 24.360um 0.860um
 paint m1
-box 23.720um 2.675um 23.880um 2.835um
+box 24.200um 2.675um 24.360um 2.835um
 paint pdc
-box 23.720um 3.015um 23.880um 3.175um
+box 24.200um 3.015um 24.360um 3.175um
 paint pdc
-box 23.720um 2.625um 23.880um 3.225um
+box 24.200um 2.625um 24.360um 3.225um
 paint m1
-box 23.720um 0.600um 23.880um 3.225um
+box 24.200um 0.600um 24.360um 3.225um
 paint m1
-box 23.800um 1.600um 24.715um 1.760um
+box 24.280um 1.600um 25.195um 1.760um
 paint m1
-box 23.720um 0.9um 23.880um 1.4um
+box 24.200um 0.9um 24.360um 1.4um
 label c_s c m1
-box 22.580um 0.600um 22.740um 0.760um
+box 23.060um 0.600um 23.220um 0.760um
 paint ndc
-box 22.580um 0.940um 22.740um 1.100um
+box 23.060um 0.940um 23.220um 1.100um
 paint ndc
-box 22.580um 0.550um 22.740um 1.150um
+box 23.060um 0.550um 23.220um 1.150um
 paint m1
-box 22.580um 2.320um 22.740um 2.480um
+box 23.060um 2.320um 23.220um 2.480um
 paint pdc
-box 22.580um 2.660um 22.740um 2.820um
+box 23.060um 2.660um 23.220um 2.820um
 paint pdc
-box 22.580um 3.000um 22.740um 3.160um
+box 23.060um 3.000um 23.220um 3.160um
 paint pdc
-box 22.580um 2.270um 22.740um 3.210um
+box 23.060um 2.270um 23.220um 3.210um
 paint m1
-box 22.580um 0.550um 22.740um 3.210um
+box 23.060um 0.550um 23.220um 3.210um
 paint m1
-box 22.415um 1.575um 23.185um 1.785um
+box 22.895um 1.575um 23.665um 1.785um
 paint m1
-box 25.775um 1.575um 26.545um 1.785um
+box 26.255um 1.575um 27.025um 1.785um
 paint m1
-box 25.435um 1.155um 26.780um 1.365um
+box 25.915um 1.155um 27.260um 1.365um
 paint m1
-box 25.435um 1.155um 26.780um 1.365um
+box 25.915um 1.155um 27.260um 1.365um
 label PC c m1
 port make 4
 port class input
 port use signal
-box 22.415um 1.575um 23.185um 1.785um
+box 22.895um 1.575um 23.665um 1.785um
 label qc c m1
 box 6.495um 0.480um 12.345um 1.000um
 paint ndiff
@@ -972,9 +976,21 @@ box 12.645um 0.480um 13.575um 1.000um
 paint ndiff
 box 12.645um 2.500um 13.575um 3.300um
 paint pdiff
-box 13.995um 0.480um 15.985um 1.000um
+box 13.995um 0.480um 14.925um 0.780um
 paint ndiff
-box 13.995um 2.700um 15.985um 3.300um
+box 14.595um 0.480um 15.455um 1.000um
+paint ndiff
+box 15.055um 0.480um 15.985um 1.000um
+paint ndiff
+box 13.995um 2.500um 14.855um 3.300um
+paint pdiff
+box 14.525um 2.700um 15.455um 3.300um
+paint pdiff
+box 15.055um 2.700um 15.985um 3.300um
+paint pdiff
+box 16.195um 0.480um 17.125um 0.780um
+paint ndiff
+box 16.195um 2.700um 17.125um 3.300um
 paint pdiff
 box 6.895um 0.300um 7.025um 3.480um
 paint poly
@@ -995,6 +1011,8 @@ paint poly
 box 14.395um 0.300um 14.525um 3.480um
 paint poly
 box 14.925um 0.300um 15.055um 3.480um
+paint poly
+box 16.595um 0.300um 16.725um 3.480um
 paint poly
 box 6.810um 1.950um 7.110um 2.250um
 paint poly
@@ -1094,15 +1112,15 @@ box 10.735um 0.300um 10.865um 1.510um
 paint poly
 box 10.600um 1.210um 10.865um 1.510um
 paint poly
-box 15.290um 1.110um 15.590um 1.410um
+box 15.975um 1.530um 16.275um 1.830um
 paint poly
-box 15.360um 1.180um 15.520um 1.340um
+box 16.045um 1.600um 16.205um 1.760um
 paint pc
-box 15.360um 1.130um 15.520um 1.390um
+box 16.045um 1.550um 16.205um 1.810um
 paint m1
-box 15.455um 0.300um 15.585um 1.410um
+box 15.455um 0.300um 15.585um 1.830um
 paint poly
-box 15.290um 1.110um 15.585um 1.410um
+box 15.455um 1.530um 16.275um 1.830um
 paint poly
 box 15.290um 2.270um 15.590um 2.570um
 paint poly
@@ -1113,6 +1131,8 @@ paint m1
 box 15.455um 2.270um 15.585um 3.480um
 paint poly
 box 15.290um 2.270um 15.585um 2.570um
+paint poly
+box 15.585um 2.355um 16.595um 2.485um
 paint poly
 box 9.065um 0.550um 9.225um 0.710um
 paint ndc
@@ -1173,6 +1193,18 @@ paint pdc
 box 14.645um 2.870um 14.805um 3.130um
 paint m1
 box 14.645um 2.870um 14.805um 3.780um
+paint m1
+box 16.315um 0.550um 16.475um 0.710um
+paint ndc
+box 16.315um 0.500um 16.475um 0.760um
+paint m1
+box 16.315um 0.000um 16.475um 0.760um
+paint m1
+box 16.315um 2.920um 16.475um 3.080um
+paint pdc
+box 16.315um 2.870um 16.475um 3.130um
+paint m1
+box 16.315um 2.870um 16.475um 3.780um
 paint m1
 box 7.145um 0.550um 7.305um 0.710um
 paint ndc
@@ -1264,11 +1296,11 @@ box 6.595um 1.790um 15.090um 1.990um
 paint m2
 box 4.620um 2.020um 7.040um 2.180um
 paint m1
-box 17.280um 2.830um 17.480um 3.030um
+box 17.760um 2.830um 17.960um 3.030um
 paint v1
-box 17.235um 2.825um 17.525um 3.035um
+box 17.715um 2.825um 18.005um 3.035um
 paint m1
-box 17.235um 2.830um 17.525um 3.030um
+box 17.715um 2.830um 18.005um 3.030um
 paint m2
 box 7.390um 2.320um 7.590um 2.520um
 paint v1
@@ -1290,15 +1322,15 @@ box 11.580um 2.225um 11.880um 2.535um
 paint m1
 box 11.630um 2.420um 11.830um 2.930um
 paint m2
-box 7.390um 2.830um 17.480um 3.030um
+box 7.390um 2.830um 17.960um 3.030um
 paint m2
-box 22.560um 0.600um 22.760um 0.800um
+box 23.040um 0.600um 23.240um 0.800um
 paint v1
-box 22.515um 0.595um 22.805um 0.805um
+box 22.995um 0.595um 23.285um 0.805um
 paint m1
-box 22.515um 0.600um 22.805um 0.800um
+box 22.995um 0.600um 23.285um 0.800um
 paint m2
-box 22.560um 0.220um 22.760um 0.700um
+box 23.040um 0.220um 23.240um 0.700um
 paint m2
 box 7.920um 1.260um 8.120um 1.460um
 paint v1
@@ -1320,7 +1352,7 @@ box 11.180um 1.230um 11.480um 1.540um
 paint m1
 box 11.230um 0.220um 11.430um 1.360um
 paint m2
-box 7.920um 0.120um 22.760um 0.320um
+box 7.920um 0.120um 23.240um 0.320um
 paint m2
 box 9.925um 0.550um 10.085um 0.710um
 paint ndc
@@ -1344,23 +1376,23 @@ box 1.055um 1.580um 1.345um 1.780um
 paint m2
 box 1.100um 1.680um 1.300um 3.340um
 paint m2
-box 20.780um 1.580um 20.980um 1.780um
+box 21.260um 1.580um 21.460um 1.780um
 paint v1
-box 20.735um 1.575um 21.025um 1.785um
+box 21.215um 1.575um 21.505um 1.785um
 paint m1
-box 20.735um 1.580um 21.025um 1.780um
+box 21.215um 1.580um 21.505um 1.780um
 paint m2
-box 20.780um 1.680um 20.980um 3.340um
+box 21.260um 1.680um 21.460um 3.340um
 paint m2
-box 26.060um 1.580um 26.260um 1.780um
+box 26.540um 1.580um 26.740um 1.780um
 paint v1
-box 26.015um 1.575um 26.305um 1.785um
+box 26.495um 1.575um 26.785um 1.785um
 paint m1
-box 26.015um 1.580um 26.305um 1.780um
+box 26.495um 1.580um 26.785um 1.780um
 paint m2
-box 26.060um 1.680um 26.260um 3.340um
+box 26.540um 1.680um 26.740um 3.340um
 paint m2
-box 1.100um 3.240um 26.260um 3.440um
+box 1.100um 3.240um 26.740um 3.440um
 paint m2
 box 5.615um 1.155um 6.385um 1.365um
 paint m1
@@ -1392,11 +1424,13 @@ box 14.115um 0.550um 14.275um 0.710um
 paint ndc
 box 14.115um 0.500um 14.275um 0.760um
 paint m1
-box 14.115um 2.920um 14.275um 3.080um
+box 14.115um 2.650um 14.275um 2.810um
 paint pdc
-box 14.115um 2.870um 14.275um 3.130um
+box 14.115um 2.990um 14.275um 3.150um
+paint pdc
+box 14.115um 2.600um 14.275um 3.200um
 paint m1
-box 14.115um 0.500um 14.275um 3.130um
+box 14.115um 0.500um 14.275um 3.200um
 paint m1
 box 14.195um 2.340um 15.520um 2.500um
 paint m1
@@ -1410,11 +1444,23 @@ box 15.705um 2.870um 15.865um 3.130um
 paint m1
 box 15.705um 0.500um 15.865um 3.130um
 paint m1
-box 14.460um 1.155um 15.520um 1.365um
+box 16.845um 0.550um 17.005um 0.710um
+paint ndc
+box 16.845um 0.500um 17.005um 0.760um
 paint m1
-box 16.175um 1.155um 16.945um 1.365um
+box 16.845um 2.920um 17.005um 3.080um
+paint pdc
+box 16.845um 2.870um 17.005um 3.130um
 paint m1
-box 15.705um 1.155um 16.175um 1.365um
+box 16.845um 0.500um 17.005um 3.130um
+paint m1
+box 16.045um 1.600um 17.005um 1.760um
+paint m1
+box 14.460um 1.155um 15.505um 1.365um
+paint m1
+box 15.695um 1.155um 16.465um 1.365um
+paint m1
+box 15.705um 1.155um 15.865um 1.365um
 paint m1
 box 8.975um 1.155um 9.745um 1.365um
 paint m1
@@ -1428,7 +1474,7 @@ label NRM c m1
 port make 5
 port class input
 port use signal
-box 14.460um 1.155um 15.520um 1.365um
+box 14.460um 1.155um 15.505um 1.365um
 label RE c m1
 port make 6
 port class input
@@ -1438,24 +1484,24 @@ label Q c m1
 port make 7
 port class output
 port use signal
-box 16.175um 1.155um 16.945um 1.365um
+box 15.695um 1.155um 16.465um 1.365um
 label RB c m1
 port make 8
 port class tristate
 port use signal
-box 0um 3.560um 27.360um 4.000um
+box 0um 3.560um 27.840um 4.000um
 label VDD c m1
 port make 9
 port class inout
 port use power
 port shape abutment
-box 0um -0.220um 27.360um 0.220um
+box 0um -0.220um 27.840um 0.220um
 label VSS c m1
 port make 10
 port class inout
 port use ground
 port shape abutment
-property FIXED_BBOX {0 0 27.360 3.780}
+property FIXED_BBOX {0 0 27.840 3.780}
 property LEFclass CORE
 property LEFsite CoreSite
 property LEFsymmetry {X Y}

@@ -6,6 +6,10 @@ set wnq [layout::var wnq]
 set wpq [layout::var wpq]
 set wnr [layout::var wnr]
 set wpr [layout::var wpr]
+set wne [layout::var wne]
+set wpe [layout::var wpe]
+set wne2 [layout::var wne2]
+set wpe2 [layout::var wpe2]
 
 # ROWS, LANES AND PADS (um)
 set n_bottom 0.48
@@ -16,6 +20,7 @@ set pin_lane 1.26            ;# NRM, RE, Q and RB pins
 set input_lane 2.10          ;# qa from copy A
 set low_pad 1.36             ;# qc and the lower NRMN pad, above the x strap
 set high_pad 2.42            ;# qb, REN and the upper NRMN pad, below the u strap
+set reb_pad 1.68             ;# REB, between the RB pin and the y lane
 set y_lane 1.89              ;# y on Metal2 across the voter
 set nrm_bar 1.80             ;# lower edge of the poly joining the NRM gates
 set x_strap 0.97             ;# x, inside the nMOS row
@@ -23,6 +28,7 @@ set u_strap 2.81             ;# u, inside the pMOS row
 set qc_bus 0.22              ;# Metal2 under the copies
 set qb_bus 2.93              ;# Metal2 over copy B
 set d_bus 3.34               ;# Metal2 over the whole cell
+set poly_to_diff 0.07        ;# Gat.d
 
 # KIT SPACINGS (nm)
 set m1_space 180
@@ -32,6 +38,13 @@ set landing_half 145
 # HELPERS
 proc nm {um} {
     return [layout::nm $um]
+}
+
+# Refuses a point whose row edge (um) comes below a pad drawn at a fixed height.
+proc stays_above {what edge limit} {
+    if {[nm $edge] < [nm $limit]} {
+        error "dur_cfgbit_1: $what ends at [layout::um [nm $edge]] um and must stay above [layout::um [nm $limit]] um"
+    }
 }
 
 # Metal2 from (x, y0) to (x, y1), 0.20 um wide.
@@ -84,12 +97,13 @@ proc port_at {name order class rectangle} {
 # 0 y, 1 qa, 2 x, 3 qb, 4 rail, 5 qc, 6 x, 7 n NRM p NRMN, 8 rail,
 # 9 NRM, 10 NRMN, 11 NRM, 12 rail, 13 n NRMN p NRM, 14 y2, 15 qc, 16 y1,
 # 17 qb, 18 y, gap, 20 rail, 21 y, 22 Q, gap, 24 REN, 25 RE, 26 rail,
-# 27 y, 28 stack node, 29 n RE p REN, 30 RB
+# 27 y, 28 stack node, 29 n REB p REN, 30 RB, gap, 32 rail, 33 REN, 34 REB
 proc voter_columns {left wide space} {
     set stage [list {d 0.40} {g 0.13} {d 0.40} {g 0.13} {d 0.40} {g 0.13} {d 0.40} {g 0.13} \
         [list d $wide] {g 0.13} {d 0.40} {g 0.13} {d 0.40} {g 0.13} {d 0.40} {g 0.13} {d 0.42} {g 0.13} {d 0.40}]
     set output {{gap 0.30} {d 0.40} {g 0.13} {d 0.40}}
-    set readback [list [list gap $space] {d 0.40} {g 0.13} {d 0.40} {g 0.13} {d 0.40} {g 0.13} {d 0.40}]
+    set readback [list [list gap $space] {d 0.40} {g 0.13} {d 0.40} {g 0.13} {d 0.40} {g 0.13} {d 0.40} \
+        {gap 0.21} {d 0.40} {g 0.13} {d 0.40}]
     return [layout::columns [layout::um $left] [concat $stage $output $readback]]
 }
 
@@ -121,10 +135,22 @@ set phase [expr {[layout::cx 25] % $track}]
 set shift [expr {$phase < 60 ? 60 - $phase : ($phase > 320 ? $track + 60 - $phase : 0)}]
 set space [layout::um [expr {300 + 10 * int(ceil($shift / 10.0))}]]
 voter_columns $stage_left $wide $space
-set re_last [expr {int(floor(([layout::cx 29] - $landing_half) / double($track)))}]
-set rb_first [expr {max([first_track [expr {[layout::cx 30] - 80}]], $re_last + 2)}]
+
+# The RE bar runs right from its gate until it nears the RB column, and the
+# RB bar starts one Metal1 space past it. The voter ends 0.12 um past the
+# REB column, as the latch copies keep from their edges.
+set re_first [first_track [layout::cx 25]]
+set re_last [expr {int(floor(([layout::cx 30] - 80 - $m1_space - $landing_half) / double($track)))}]
+if {$re_last < $re_first + 1} {
+    error "dur_cfgbit_1: the RE bar holds fewer than two Metal2 tracks"
+}
+set re_right [expr {$re_last * $track + $landing_half}]
+set rb_first [first_track [expr {$re_right + $m1_space}]]
 set rb_right [expr {($rb_first + 1) * $track + $landing_half}]
-set voter_sites [expr {int(ceil(($rb_right - 320 - $voter_left) / double($pitch)))}]
+if {$rb_right + $m1_space > [layout::cx 34] - 80} {
+    error "dur_cfgbit_1: the RB bar reaches the REB column"
+}
+set voter_sites [expr {int(ceil(([layout::cright 34] + 120 - $voter_left) / double($pitch)))}]
 
 # FRAME
 set sites [expr {3 * $copy_sites + $voter_sites}]
@@ -140,16 +166,26 @@ if {[lindex [dict get $a q_column] 2] > $q_column_right} {
 }
 voter_columns $stage_left $wide $space
 
+# SIZING LIMITS
+# The REN pad on column 29 and the REN poly on to column 33 pass over the
+# RB and REB pMOS columns, one poly to diffusion space clear of them.
+stays_above "the RB pMOS row" [expr {$p_top - $wpr}] [expr {$high_pad + 0.15 + $poly_to_diff}]
+stays_above "the REB pMOS row" [expr {$p_top - $wpe2}] [expr {$high_pad + 0.065 + $poly_to_diff}]
+
 # DIFFUSION
 layout::diffusion vn n 0 18 $n_bottom [expr {$n_bottom + $wnv}]
 layout::diffusion vp p 0 18 [expr {$p_top - $wpv}] $p_top
 layout::diffusion qn n 20 22 $n_bottom [expr {$n_bottom + $wnq}]
 layout::diffusion qp p 20 22 [expr {$p_top - $wpq}] $p_top
-layout::diffusion rn n 24 30 $n_bottom [expr {$n_bottom + $wnr}]
-layout::diffusion rp p 24 30 [expr {$p_top - $wpr}] $p_top
+layout::row rn n 24 30 $n_bottom [expr {$n_bottom + max($wne, $wnr)}]
+layout::row rp p 24 30 [expr {$p_top - max($wpe, $wpr)}] $p_top
+plat::devices n 24 30 [list 25 $wne 27 $wnr 29 $wnr]
+plat::devices p 24 30 [list 25 $wpe 27 $wpr 29 $wpr]
+layout::diffusion bn n 32 34 $n_bottom [expr {$n_bottom + $wne2}]
+layout::diffusion bp p 32 34 [expr {$p_top - $wpe2}] $p_top
 
 # GATES
-foreach column {1 3 5 9 11 15 17 21 25 27} {
+foreach column {1 3 5 9 11 15 17 21 25 27 33} {
     layout::gate $column $n_end $p_end
 }
 lassign [layout::gate_pad 1 $input_lane] qa_x
@@ -183,15 +219,20 @@ layout::poly_contact $lower_x $lower_y
 layout::paint poly [layout::cleft 13] [nm $n_end] [layout::cright 13] [expr {$lower_y + 150}]
 layout::paint poly [expr {$lower_x - 150}] [expr {$lower_y - 150}] [layout::cright 13] [expr {$lower_y + 150}]
 
-# Column 29 the same for RE and REN, each with its own pad.
-set re_pad_x [expr {[layout::cx 29] - 80}]
-layout::poly_contact $re_pad_x [nm $pin_lane]
-layout::paint poly [layout::cleft 29] [nm $n_end] [layout::cright 29] [expr {[nm $pin_lane] + 150}]
-layout::paint poly [expr {$re_pad_x - 150}] [expr {[nm $pin_lane] - 150}] [layout::cright 29] [expr {[nm $pin_lane] + 150}]
+# Column 29 the same for REB and REN. REB reaches its nMOS gate in poly
+# under the RB column from a pad just right of it, and REN goes on in poly
+# under RB to the gate of column 33, so that neither crosses RB on Metal1.
+set reb_x [expr {[layout::cx 30] + 80 + $m1_space + 80}]
+set reb_y [nm $reb_pad]
+layout::poly_contact $reb_x $reb_y
+layout::paint poly [layout::cleft 29] [nm $n_end] [layout::cright 29] [expr {$reb_y + 150}]
+layout::paint poly [layout::cleft 29] [expr {$reb_y - 150}] [expr {$reb_x + 150}] [expr {$reb_y + 150}]
 set ren_pad_x [expr {[layout::cx 29] - 80}]
-layout::poly_contact $ren_pad_x [nm $high_pad]
-layout::paint poly [layout::cleft 29] [expr {[nm $high_pad] - 150}] [layout::cright 29] [nm $p_end]
-layout::paint poly [expr {$ren_pad_x - 150}] [expr {[nm $high_pad] - 150}] [layout::cright 29] [expr {[nm $high_pad] + 150}]
+set ren_y [nm $high_pad]
+layout::poly_contact $ren_pad_x $ren_y
+layout::paint poly [layout::cleft 29] [expr {$ren_y - 150}] [layout::cright 29] [nm $p_end]
+layout::paint poly [expr {$ren_pad_x - 150}] [expr {$ren_y - 150}] [layout::cright 29] [expr {$ren_y + 150}]
+layout::paint poly [layout::cright 29] [expr {$ren_y - 65}] [layout::cleft 33] [expr {$ren_y + 65}]
 
 # SUPPLIES
 foreach column {8 12} {
@@ -208,6 +249,8 @@ layout::to_rail qn 20 0.50 0.76
 layout::to_rail qp 20 2.72 3.56
 layout::to_rail rn 26 0.50 0.76
 layout::to_rail rp 26 2.72 3.56
+layout::to_rail bn 32 0.50 0.76
+layout::to_rail bp 32 2.72 3.56
 
 # X AND U
 foreach column {2 6} {
@@ -302,10 +345,14 @@ if {[lindex $q_bar 2] > [layout::cx 24] - 80 - $m1_space || [lindex $q_bar 2] < 
 }
 
 # READBACK
-plat::through 24 {0.50 0.76} {2.72 3.28}
+plat::through 24 [list 0.50 [expr {$n_bottom + $wne - 0.02}]] [list [expr {$p_top - $wpe + 0.02}] 3.28]
 layout::strap $high_pad [layout::cx 24] [expr {$ren_pad_x + 80}]
 lassign [plat::through 30 {0.50 0.76} {2.72 3.28}] rb_left
-set re_bar [list [expr {$re_x - 80}] [expr {[nm $pin_lane] - 105}] [expr {$re_pad_x + 80}] [expr {[nm $pin_lane] + 105}]]
+lassign [layout::contacts bn 34 0.50 [expr {$n_bottom + $wne2 - 0.02}]] reb_left reb_bottom
+lassign [layout::contacts bp 34 [expr {$p_top - $wpe2 + 0.02}] 3.28] - - reb_right reb_top
+layout::m1 $reb_left $reb_bottom $reb_right $reb_top
+layout::strap $reb_pad [expr {$reb_x - 80}] $reb_right
+set re_bar [list [expr {$re_x - 80}] [expr {[nm $pin_lane] - 105}] $re_right [expr {[nm $pin_lane] + 105}]]
 layout::m1 {*}$re_bar
 set rb_bar [track_bar $pin_lane $rb_first [expr {$rb_first + 1}]]
 layout::m1 $rb_left [lindex $rb_bar 1] [expr {max([lindex $rb_bar 0], $rb_left + 160)}] [lindex $rb_bar 3]

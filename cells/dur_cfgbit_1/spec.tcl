@@ -24,7 +24,8 @@ dict set spec bounds {delay_ps 350 energy_fj 120 area_um2 110}
 # SEARCH GRID
 # The latch copies keep the values chosen for dur_plat_1. The voter rows
 # stop short of the pads on either side of the channel, which sets the
-# largest voter widths.
+# largest voter widths. The first RE inverter has a wide pMOS to put its
+# threshold near half the supply.
 dict set spec grid {
     wn {0.74}
     wp {1.12}
@@ -40,6 +41,10 @@ dict set spec grid {
     wpq {0.60 0.80}
     wnr {0.42 0.52}
     wpr {0.50 0.60}
+    wne {0.30}
+    wpe {0.80}
+    wne2 {0.30}
+    wpe2 {0.60}
 }
 
 # ARCS
