@@ -53,7 +53,7 @@ char: build/char/sessions.stamp
 
 # GENERATED VIEWS
 # The setup, hold and pulse width of dur_cfgbit_1 come from the timing testbench.
-MEASURED_LIMITS := build/char/dur_cfgbit_1/timing.tcl
+MEASURED_LIMITS := build/char/dur_cfgbit_1/timing.tcl build/char/dur_cfgbit_1/width_high.sp
 LIB_SOURCES := build/char/sessions.stamp views/liberty.tcl $(MEASURED_LIMITS) \
 	$(foreach cell,$(CHAR_CELLS),build/lef/$(cell).lef)
 
@@ -85,16 +85,15 @@ signoff: cells views-build
 # TIMING OF dur_cfgbit_1
 # signoff drives dur_cfgbit_1 with vectors and so does not simulate its
 # constraints. The bench measures them on the extracted netlist and writes
-# build/char/dur_cfgbit_1/timing.tcl.
-build/char/dur_cfgbit_1/timing.tcl: build/extracted/dur_cfgbit_1.spice benches/cfgbit_timing/timing.tcl benches/cfgbit_timing/deck.sp char/measure.tcl char/corners.tcl .spiceinit
+# build/char/dur_cfgbit_1/timing.tcl, and width_high.sp for the pulse bench.
+build/char/dur_cfgbit_1/timing.tcl build/char/dur_cfgbit_1/width_high.sp &: build/extracted/dur_cfgbit_1.spice benches/cfgbit_timing/timing.tcl benches/cfgbit_timing/deck.sp char/measure.tcl char/corners.tcl .spiceinit
 	$(TCLSH) benches/cfgbit_timing/timing.tcl
 
-timing: build/char/dur_cfgbit_1/timing.tcl
+timing: build/char/dur_cfgbit_1/timing.tcl build/char/dur_cfgbit_1/width_high.sp
 
 # COMMITTED VIEWS
-# The datasheet writer reads neither the rise-only CK to P arc of dur_pgen_2
-# nor the joint pulse arcs of dur_cfgbit_1 yet.
-DATASHEET_CELLS := dur_maj3_1 dur_celem_1 dur_plat_1
+# The datasheet writer can't read the rise-only CK to P arc of dur_pgen_2 yet.
+DATASHEET_CELLS := dur_maj3_1 dur_celem_1 dur_plat_1 dur_cfgbit_1
 views: cells views-build
 	@for cell in $(CELLS); do \
 		cp build/cells/$$cell/$$cell.magic.tcl cells/$$cell/$$cell.magic.tcl; \

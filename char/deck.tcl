@@ -197,12 +197,14 @@ proc char::arc_block {model corner index arc count loads_name slews_name light} 
 # source has fallen to 10% of its value before the edge. The load does not
 # enter, so the table has the slew as its one axis, and the transition table
 # repeats the delay. A source at mid rail instead lets the current halve long
-# before a slow edge reaches 50%, which gave delays of -1 ns.
+# before a slow edge reaches 50%, which gave delays of -1 ns. Every output
+# gets the lightest load first, because an arc run before this one leaves
+# its own load behind the pull and slows the current's fall.
 namespace eval char {
     variable release_share 0.1  ;# of the driven current, where the output counts as floating
 }
 
-proc char::disable_block {model corner index disable slews_name count} {
+proc char::disable_block {model corner index disable slews_name count light} {
     variable settle_floor
     variable release_share
     lassign $disable related output level state path
@@ -213,6 +215,9 @@ proc char::disable_block {model corner index disable slews_name count} {
     set held [volts $corner [expr {1 - $level}]]
     set lines [list "* DISABLE $index: $related [expr {$before ? "falls" : "rises"}], $output floats from $level"]
     lappend lines {*}[static_sources $model $corner $path [list $related]]
+    foreach other [dict get $model outputs] {
+        lappend lines "alter cload_[node $other] = [number $light]"
+    }
     lappend lines \
         "alter @vpull_$out\[pwl\] = \[ 0 $held 1 $held \]" \
         "alter @vpullon_$out\[pwl\] = \[ 0 1 1 1 \]" \
@@ -842,7 +847,7 @@ proc char::deck {cell corner plan netlist} {
     }
     set index 0
     foreach disable [dict get $plan disables] {
-        lassign [disable_block $model $corner $index $disable slews [llength $slews]] block found
+        lassign [disable_block $model $corner $index $disable slews [llength $slews] [lindex $loads 0]] block found
         lappend lines "" {*}$block
         lappend names {*}[expand $found [llength $slews]]
         incr index

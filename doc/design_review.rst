@@ -160,7 +160,7 @@ placement scripts. Findings 1, 2 and 9 come from reasoning, and findings 4, 6,
        load on a fall.
      - moderate
      - CV^2 is subtracted on rising outputs only.
-     - Case char-5.3 of ``tests/char.test`` compares rise and fall energy
+     - Case char-9.3 of ``tests/char.test`` compares rise and fall energy
        with C V^2 by hand.
    * - 12
      - The 16 configuration bits fill the 16 routing selects, which leaves
@@ -430,7 +430,7 @@ ngspice. Findings 22, 23, 27 and 28 come from reading.
        the one-thread setting.
      - moderate
      - The runner copies the project's ``.spiceinit`` into every run folder.
-     - Case char-5.1 of ``tests/char.test`` (a session in a build
+     - Case char-9.1 of ``tests/char.test`` (a session in a build
        subfolder with an empty HOME) and evaluate-6.5 of
        ``tests/evaluate.test`` (every evaluation folder gets the project's
        ``.spiceinit``).
@@ -542,4 +542,103 @@ reading the plan and the work items drawn from those runs, and findings 35 to
      - serious
      - The characteriser stops on a negative delay or per-cycle energy.
        A bench withholds a figure that its run could not have failed.
-     - ``char:negative_figures`` and ``bench:cannot_fail``
+     - Rows 38 to 43 below.
+
+Review of the figures
+---------------------
+
+The characteriser was run unchanged on the kit's own sg13g2_mux2_1 and
+sg13g2_dlhq_1 schematics at tt and compared with the kit's typical Liberty,
+the committed Liberty files were screened for signs, and the benches were
+rerun on the extracted netlists. Rows 38 to 43 are the faults these runs
+found. Each is one part of finding 37.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 8 32 27
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - dur_cfgbit_1 had negative delays in both Liberty files. The RE to RB
+       disable went from +17 ps to -1062 ps across the slews at tt, timed by
+       the output's current into a source at mid rail, and the enable fall
+       reached -107 ps at 2507 ps and 1 fF, because RE drove the readback's
+       nMOS directly and a slow edge turned it on before its 50% point.
+     - serious
+     - The characteriser stops on a negative delay, transition or energy per
+       cycle, naming the cell, arc and index point. A disable is timed as the
+       kit's tables are, from the input's 50% point until the output's
+       current into the other rail falls to 10%. RE now reaches the
+       readback through two inverters, the first near a balanced threshold.
+     - Cases char-6.1 to char-6.14 (canned results just past zero, and zero)
+       and char-7.1 (an own three-state inverter, positive at every slew) of
+       ``tests/char.test``, char-7.2 (the kit's sg13g2_ebufn_2 against its
+       typical tables at 1263 ps), char-7.3 (dur_cfgbit_1's RE to RB delays
+       from the build), and screen-4.1 of ``tests/screen.test`` on the
+       committed files.
+   * - 39
+     - Input pin energies that could not be right: 0.069 fJ at tt and
+       -0.29 fJ at ss for D of dur_cfgbit_1, against 3.0 to 3.7 fJ in
+       signoff's run, and rise plus fall below zero at some points on A of
+       dur_maj3_1 and dur_celem_1 and on D of dur_plat_1.
+     - serious
+     - One method for every input pin. In cells with clock pins a write
+       comes before each measured edge, so no stack node floats at a value
+       left from an earlier run, the supply's charge is integrated by the
+       simulator, and leakage is taken from the leakage run's states before
+       and after the edge.
+     - Case char-8.1 (an input switching 20 fF against C V^2 by hand) of
+       ``tests/char.test``, signoff's energy items for D, and screen-4.1.
+   * - 40
+     - dur_celem_1's X fall energy grew from 13.9 fJ at 1 fF to 39.9 fJ at
+       300 fF. The keeper, driven by X, held state low at about 42 uA for as
+       long as a heavy load kept X high, which accounted for 25.1 of the
+       25.9 fJ of growth.
+     - moderate
+     - The keeper is gated by A and B (a conventional static C-element), so
+       each half conducts only while X and an input agree. The cell grew
+       from 7 to 8 sites.
+     - Case screen-4.2 of ``tests/screen.test`` (fall energy within 15%
+       from the lightest to the heaviest load in both files), the celem_hold
+       row, and the fault celem_feedback_cut.
+   * - 41
+     - Minimum pulse widths of P on dur_plat_1 of 0.457 and 1.075 ns at 516
+       and 1263 ps slew. A pulse narrower than its ramp was a plateau at
+       width over ramp of vdd, which never reaches 50% below half the ramp.
+     - serious
+     - A narrow pulse is a triangle of the stated slope whose width at 50%
+       is the gap.
+     - Cases char-10.1 and char-10.2 (the pulse's shape) and char-10.3
+       (dur_plat_1's width at 516 ps against benches/cfgbit_timing) of
+       ``tests/char.test``.
+   * - 42
+     - dur_cfgbit_1's vectors raised PA, PB and PC together, so its only
+       rising pulse step rewrote two copies and no per-pin energy could be
+       compared with it. The skewed clocks never raise them together.
+     - moderate
+     - The vectors step PA, PB and PC one at a time, each overlapping the
+       next, and the pulse arcs are PB and PC to Q and RB, as these steps
+       move them.
+     - signoff's logic and arcs checks on the new vectors, and the rows for
+       the energies of PB and PC in ``signoff/pending``.
+   * - 43
+     - Benches that could not fail. pulse.sp ramped D through its first
+       slot, so the check on a train whose first pulse already writes never
+       fired (a train started at 253 ps printed a margin of 219.2 ps), and
+       its pulses reached the rail where the generated pulse peaks at 92%.
+       seu_masked did not judge its flip count, cfgbit_modes tried each
+       case with one stored value, and celem_hold one disagreement.
+     - serious
+     - D holds its first value from time 0, the train peaks at the
+       generated peak and starts at 0.9 of the width that
+       benches/cfgbit_timing measures. seu_masked withholds its figure unless
+       every strike flipped the copy it struck. cfgbit_modes runs both values
+       in both cases, and celem_hold both disagreements each way.
+     - Cases benches-3.1 to benches-3.7 (a start of 253 ps is withheld),
+       benches-4.1 and benches-4.2 (a 10 fC strike is withheld),
+       benches-5.1, benches-5.2 and benches-6.1 to benches-6.3 of
+       ``tests/benches.test``.

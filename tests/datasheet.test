@@ -248,7 +248,7 @@ test datasheet-4.1 {the committed pages are those written from the committed Lib
         }
     }
     list $names $wrong
-} -result {{dur_celem_1.md dur_maj3_1.md dur_plat_1.md} {}}
+} -result {{dur_celem_1.md dur_cfgbit_1.md dur_maj3_1.md dur_plat_1.md} {}}
 
 test datasheet-4.2 {a page says first that it is generated and names its sources and commit} -body {
     set text [slurp [file join $root doc datasheets dur_maj3_1.md]]

@@ -14,8 +14,8 @@ module dur_celem_1 (X, A, B);
     assign X = state_X;
 
     specify
-        (A => X) = (0.1270, 0.1633);
-        (B => X) = (0.1315, 0.1681);
+        (A => X) = (0.1266, 0.1367);
+        (B => X) = (0.1279, 0.1381);
     endspecify
 endmodule
 `endcelldefine

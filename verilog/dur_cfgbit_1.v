@@ -23,26 +23,24 @@ module dur_cfgbit_1 (Q, RB, D, PA, PB, PC, NRM, RE);
     assign RB = RE ? Q : 1'bz;
 
     specify
-        (D => Q) = (0.2304, 0.2800);
-        if (PA & !PB & !PC) (NRM => Q) = (0.1653, 0.2439);
-        if (!PA & PB & PC) (NRM => Q) = (0.2289, 0.3053);
-        if (NRM) (posedge PA => (Q +: D)) = (0.2301, 0.3426);
-        if (!NRM) (posedge PA => (Q +: D)) = (0.2170, 0.2973);
-        if (!NRM) (posedge PB => (Q +: D)) = (0.2170, 0.2973);
-        if (!NRM) (posedge PC => (Q +: D)) = (0.2170, 0.2973);
-        (D => RB) = (0.3240, 0.3180);
-        if (PA & !PB & !PC) (NRM => RB) = (0.2591, 0.2832);
-        if (!PA & PB & PC) (NRM => RB) = (0.3228, 0.3458);
-        if (NRM) (posedge PA => (RB +: D)) = (0.3259, 0.3878);
-        if (!NRM) (posedge PA => (RB +: D)) = (0.3106, 0.3353);
-        if (!NRM) (posedge PB => (RB +: D)) = (0.3106, 0.3353);
-        if (!NRM) (posedge PC => (RB +: D)) = (0.3106, 0.3353);
-        (RE => RB) = (0.1571, 0.0880, 0.0058, 0.1571, 0.0515, 0.0880);
+        (D => Q) = (0.2308, 0.2804);
+        if (PA & !PB & !PC) (NRM => Q) = (0.1653, 0.2438);
+        if (!PA & PB & PC) (NRM => Q) = (0.2288, 0.3051);
+        (posedge PA => (Q +: D)) = (0.2300, 0.3425);
+        (posedge PB => (Q +: D)) = (0.2688, 0.3783);
+        (posedge PC => (Q +: D)) = (0.3009, 0.4589);
+        (D => RB) = (0.3266, 0.3207);
+        if (PA & !PB & !PC) (NRM => RB) = (0.2606, 0.2849);
+        if (!PA & PB & PC) (NRM => RB) = (0.3243, 0.3475);
+        (posedge PA => (RB +: D)) = (0.3274, 0.3895);
+        (posedge PB => (RB +: D)) = (0.3640, 0.4193);
+        (posedge PC => (RB +: D)) = (0.3965, 0.5012);
+        (RE => RB) = (0.1807, 0.1586, 0.0787, 0.1807, 0.0411, 0.1586);
         $setuphold(negedge PA, posedge D, 0.0856, -0.0839);
         $setuphold(negedge PA, negedge D, 0.0701, -0.0684);
         $setuphold(negedge PB, posedge D, 0.0841, -0.0824);
         $setuphold(negedge PB, negedge D, 0.0661, -0.0643);
-        $setuphold(negedge PC, posedge D, 0.0854, -0.0837);
+        $setuphold(negedge PC, posedge D, 0.0843, -0.0826);
         $setuphold(negedge PC, negedge D, 0.0674, -0.0657);
     endspecify
 endmodule

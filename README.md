@@ -68,6 +68,8 @@ The sizing loop judges each point with four parts, which also run on their own:
 
 `make parts CELL=NAME` runs all four on one built cell, and each prints its CPU seconds. `make access` counts every cell's pins. The access bench of sign-off runs the same counter, with the floor of two tracks per signal pin.
 
+`tclsh views/screen.tcl LIBERTY ...` lists every delay, transition and energy per cycle (rise plus fall of one internal_power group) below zero, and exits 1 if it finds any. The characteriser already stops on such a figure, and the test suite screens the committed Liberty files with it.
+
 The test command is `make test`. Its tcltest runner (`tests/all.tcl`) ends with a line "N passed, N failed". A failing case that stands in `signoff/pending` is printed as a listed miss and does not fail the run.
 
 ## Sign-off
