@@ -9,22 +9,22 @@ We compare it with sg13g2_dlhq_1, its nearest kit cell, at the operating point o
 
 The arcs compared are:
 
-- Input to X: ours is the slower of A and B to X (B to X at tt and ss), and the kit's is the slower of D and GATE to Q (D to Q at tt and ss).
+- Input to X: ours is the slower of A and B to X (B to X at tt, A to X at ss), and the kit's is the slower of D and GATE to Q (D to Q at tt and ss).
 
 | Figure | Ours tt | Kit tt | Ours ss | Kit ss |
 |---|---:|---:|---:|---:|
-| Area (µm²) | 12.70 | 30.84 | 12.70 | 30.84 |
-| Input to X delay, rise (ps) | 131.5 | 237.9 | 188.1 | 356.5 |
-| Input to X delay, fall (ps) | 168.1 | 213.1 | 236.0 | 319.1 |
-| Input to X slew, rise (ps) | 61.8 | 51.7 | 95.5 | 79.8 |
-| Input to X slew, fall (ps) | 61.0 | 41.1 | 95.7 | 66.9 |
-| Input to X energy, rise (fJ) | 7.29 | 14.57 | 5.78 | 11.31 |
-| Input to X energy, fall (fJ) | 15.22 | 15.40 | 11.40 | 12.10 |
-| A capacitance (fF) | 2.66 | – | 2.56 | – |
-| B capacitance (fF) | 2.87 | – | 2.77 | – |
+| Area (µm²) | 14.52 | 30.84 | 14.52 | 30.84 |
+| Input to X delay, rise (ps) | 127.9 | 237.9 | 186.6 | 356.5 |
+| Input to X delay, fall (ps) | 138.1 | 213.1 | 204.5 | 319.1 |
+| Input to X slew, rise (ps) | 58.2 | 51.7 | 90.4 | 79.8 |
+| Input to X slew, fall (ps) | 50.0 | 41.1 | 81.4 | 66.9 |
+| Input to X energy, rise (fJ) | 6.14 | 14.57 | 4.30 | 11.31 |
+| Input to X energy, fall (fJ) | 11.04 | 15.40 | 9.48 | 12.10 |
+| A capacitance (fF) | 4.11 | – | 3.99 | – |
+| B capacitance (fF) | 3.60 | – | 3.48 | – |
 | D capacitance (fF) | – | 2.28 | – | 2.13 |
 | GATE capacitance (fF) | – | 2.28 | – | 2.13 |
-| Leakage (pW) | 161.4 | 368.5 | 712.7 | 1700.6 |
+| Leakage (pW) | 124.3 | 368.5 | 603.8 | 1700.6 |
 
 Energy is the internal energy of the arc shown, from the internal power table of its input pin, and leakage is the cell_leakage_power stated in each file.
 
@@ -34,13 +34,13 @@ A signal pin's access is the number of Metal2 tracks that offer a Via1 crossing 
 
 | Cell | Pin | Metal2 tracks |
 |---|---|---:|
-| dur_celem_1 | A | 2 |
+| dur_celem_1 | A | 3 |
 | dur_celem_1 | B | 2 |
-| dur_celem_1 | X | 2 |
+| dur_celem_1 | X | 3 |
 | sg13g2_dlhq_1 | D | 1 |
 | sg13g2_dlhq_1 | GATE | 1 |
 | sg13g2_dlhq_1 | Q | 1 |
 
 ## Source
 
-Our figures come from lib/durable_tt_1p20V_25C.lib and lib/durable_ss_1p08V_125C.lib at commit 5f9041e. They were characterised by char/ on the netlist of `signoff extract` and written by views/liberty.tcl. The kit's figures come from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib (revision 0.1.4). Pin access was counted by access/count.tcl on build/lef/dur_celem_1.lef, written from the layout of cells/dur_celem_1/dur_celem_1.magic.tcl at commit fe7a644, and on the kit's $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef.
+Our figures come from lib/durable_tt_1p20V_25C.lib and lib/durable_ss_1p08V_125C.lib at commit a8859f9. They were characterised by char/ on the netlist of `signoff extract` and written by views/liberty.tcl. The kit's figures come from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib (revision 0.1.4). Pin access was counted by access/count.tcl on build/lef/dur_celem_1.lef, written from the layout of cells/dur_celem_1/dur_celem_1.magic.tcl at commit 3337e7b, and on the kit's $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef.

@@ -16,13 +16,13 @@ The arcs compared are:
 | Area (µm²) | 16.33 | 18.14 | 16.33 | 18.14 |
 | Data to X delay, rise (ps) | 157.2 | 141.8 | 239.5 | 205.3 |
 | Data to X delay, fall (ps) | 160.1 | 160.2 | 241.5 | 232.3 |
-| Data to X slew, rise (ps) | 58.0 | 56.4 | 90.8 | 86.2 |
+| Data to X slew, rise (ps) | 57.9 | 56.4 | 90.8 | 86.2 |
 | Data to X slew, fall (ps) | 62.2 | 56.2 | 102.8 | 89.1 |
-| Data to X energy, rise (fJ) | 2.52 | 8.61 | 2.33 | 6.29 |
+| Data to X energy, rise (fJ) | 2.53 | 8.61 | 2.34 | 6.29 |
 | Data to X energy, fall (fJ) | 14.03 | 8.56 | 11.19 | 6.77 |
-| A capacitance (fF) | 5.62 | – | 5.40 | – |
-| B capacitance (fF) | 5.24 | – | 5.06 | – |
-| C capacitance (fF) | 2.79 | – | 2.70 | – |
+| A capacitance (fF) | 5.51 | – | 5.30 | – |
+| B capacitance (fF) | 5.17 | – | 4.96 | – |
+| C capacitance (fF) | 2.72 | – | 2.64 | – |
 | A0 capacitance (fF) | – | 2.78 | – | 2.59 |
 | A1 capacitance (fF) | – | 2.88 | – | 2.70 |
 | S capacitance (fF) | – | 5.05 | – | 4.64 |
@@ -47,4 +47,4 @@ A signal pin's access is the number of Metal2 tracks that offer a Via1 crossing 
 
 ## Source
 
-Our figures come from lib/durable_tt_1p20V_25C.lib and lib/durable_ss_1p08V_125C.lib at commit 5f9041e. They were characterised by char/ on the netlist of `signoff extract` and written by views/liberty.tcl. The kit's figures come from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib (revision 0.1.4). Pin access was counted by access/count.tcl on build/lef/dur_maj3_1.lef, written from the layout of cells/dur_maj3_1/dur_maj3_1.magic.tcl at commit 5f9041e, and on the kit's $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef.
+Our figures come from lib/durable_tt_1p20V_25C.lib and lib/durable_ss_1p08V_125C.lib at commit a8859f9. They were characterised by char/ on the netlist of `signoff extract` and written by views/liberty.tcl. The kit's figures come from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib (revision 0.1.4). Pin access was counted by access/count.tcl on build/lef/dur_maj3_1.lef, written from the layout of cells/dur_maj3_1/dur_maj3_1.magic.tcl at commit 5f9041e, and on the kit's $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef.

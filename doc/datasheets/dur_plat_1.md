@@ -19,16 +19,16 @@ The arcs compared are:
 | D to Q delay, fall (ps) | 137.1 | 192.4 | 210.1 | 294.3 |
 | D to Q slew, rise (ps) | 55.8 | 51.7 | 87.2 | 79.8 |
 | D to Q slew, fall (ps) | 50.3 | 41.1 | 81.7 | 66.9 |
-| D to Q energy, rise (fJ) | 7.97 | 14.58 | 6.58 | 11.33 |
-| D to Q energy, fall (fJ) | 14.63 | 15.42 | 11.66 | 12.10 |
+| D to Q energy, rise (fJ) | 8.05 | 14.58 | 6.64 | 11.33 |
+| D to Q energy, fall (fJ) | 14.57 | 15.42 | 11.61 | 12.10 |
 | Enable to Q delay, rise (ps) | 104.7 | 190.9 | 159.1 | 290.8 |
 | Enable to Q delay, fall (ps) | 154.5 | 197.1 | 238.6 | 304.3 |
-| Enable to Q slew, rise (ps) | 55.9 | 51.6 | 87.2 | 79.9 |
+| Enable to Q slew, rise (ps) | 55.9 | 51.6 | 87.3 | 79.9 |
 | Enable to Q slew, fall (ps) | 50.3 | 41.0 | 81.8 | 66.8 |
-| Enable to Q energy, rise (fJ) | 8.90 | 12.44 | 7.39 | 9.39 |
-| Enable to Q energy, fall (fJ) | 12.08 | 13.67 | 9.81 | 10.34 |
-| D capacitance (fF) | 2.90 | 2.28 | 2.77 | 2.13 |
-| P capacitance, GATE in the kit (fF) | 4.26 | 2.28 | 4.10 | 2.13 |
+| Enable to Q energy, rise (fJ) | 8.83 | 12.44 | 7.39 | 9.39 |
+| Enable to Q energy, fall (fJ) | 12.09 | 13.67 | 9.81 | 10.34 |
+| D capacitance (fF) | 2.99 | 2.28 | 2.87 | 2.13 |
+| P capacitance, GATE in the kit (fF) | 4.25 | 2.28 | 4.09 | 2.13 |
 | Leakage (pW) | 199.1 | 368.5 | 1005.3 | 1700.6 |
 
 Energy is the internal energy of the arc shown, from the internal power table of its input pin, and leakage is the cell_leakage_power stated in each file.
@@ -48,4 +48,4 @@ A signal pin's access is the number of Metal2 tracks that offer a Via1 crossing 
 
 ## Source
 
-Our figures come from lib/durable_tt_1p20V_25C.lib and lib/durable_ss_1p08V_125C.lib at commit 5f9041e. They were characterised by char/ on the netlist of `signoff extract` and written by views/liberty.tcl. The kit's figures come from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib (revision 0.1.4). Pin access was counted by access/count.tcl on build/lef/dur_plat_1.lef, written from the layout of cells/dur_plat_1/dur_plat_1.magic.tcl at commit fe7a644, and on the kit's $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef.
+Our figures come from lib/durable_tt_1p20V_25C.lib and lib/durable_ss_1p08V_125C.lib at commit a8859f9. They were characterised by char/ on the netlist of `signoff extract` and written by views/liberty.tcl. The kit's figures come from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib (revision 0.1.4). Pin access was counted by access/count.tcl on build/lef/dur_plat_1.lef, written from the layout of cells/dur_plat_1/dur_plat_1.magic.tcl at commit fe7a644, and on the kit's $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef.
