@@ -101,8 +101,9 @@ views: cells views-build
 	@for cell in $(CHAR_CELLS); do \
 		cp build/verilog/$$cell.v verilog/$$cell.v; \
 	done
-	@mkdir -p lib
+	@mkdir -p lib lef
 	cp $(LIBS) lib/
+	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
 	$(TCLSH) views/datasheet.tcl $(DATASHEET_CELLS)
 
 # SIZING LOOP

@@ -119,8 +119,7 @@ proc lef::shapes {gds cell} {
         refuse [string trim $output]
     }
 
-    set result [dict create boundary {} labels {} metal2 {} via1 {}]
-    set pieces {}
+    set result [dict create boundary {} labels {} metal1 {} metal2 {} via1 {} wires {} nodes {}]
     foreach line [split [string trim $output] \n] {
         set kind [lindex $line 0]
         switch -- $kind {
@@ -128,14 +127,33 @@ proc lef::shapes {gds cell} {
             boundary {
                 dict set result boundary [lrange $line 1 4]
             }
-            metal1 {
+            metal1 - metal2 - via1 {
+                set pieces [dict get $result $kind]
                 dict lappend pieces [lindex $line 1] [lrange $line 2 5]
+                dict set result $kind $pieces
             }
             label {
                 dict lappend result labels [lrange $line 1 4]
             }
-            metal2 - via1 {
-                dict lappend result $kind [lrange $line 1 4]
+            wire {
+                if {[llength $line] != 5} {
+                    refuse "gds_shapes.py wrote a garbled line '$line'"
+                }
+                lassign $line - number metal1 metal2 via1
+                dict set result wires $number [dict create metal1 $metal1 metal2 $metal2 via1 $via1]
+            }
+            node {
+                lassign $line - number gate diffusion members
+                if {[llength $line] != 5 || ![string is entier -strict $gate] || ![string is entier -strict $diffusion]
+                        || $gate < 0 || $diffusion < 0 || ![llength $members]} {
+                    refuse "gds_shapes.py wrote a garbled line '$line'"
+                }
+                foreach wire $members {
+                    if {[dict exists $result nodes $wire]} {
+                        refuse "gds_shapes.py put wire $wire on two nodes"
+                    }
+                    dict set result nodes $wire [dict create node $number gate $gate diffusion $diffusion]
+                }
             }
             default {
                 refuse "gds_shapes.py wrote an unknown line '$line'"
@@ -145,7 +163,31 @@ proc lef::shapes {gds cell} {
     if {[llength [dict get $result boundary]] != 4} {
         refuse "gds_shapes.py gave no boundary for $cell"
     }
-    dict set result pieces $pieces
+
+    # every piece on one wire, every wire on one node
+    set placed {}
+    dict for {number wire} [dict get $result wires] {
+        if {![dict exists $result nodes $number]} {
+            refuse "gds_shapes.py put wire $number on no node"
+        }
+        foreach layer {metal1 metal2 via1} {
+            foreach piece [dict get $wire $layer] {
+                if {[dict exists $placed $layer $piece] || ![dict exists $result $layer $piece]} {
+                    refuse "gds_shapes.py put $layer piece $piece on wire $number wrongly"
+                }
+                dict set placed $layer $piece $number
+            }
+        }
+    }
+    foreach layer {metal1 metal2 via1} {
+        foreach piece [dict keys [dict get $result $layer]] {
+            if {![dict exists $placed $layer $piece]} {
+                refuse "gds_shapes.py put $layer piece $piece on no wire"
+            }
+        }
+    }
+    dict set result wire_of [expr {[dict exists $placed metal1] ? [dict get $placed metal1] : {}}]
+    return $result
 }
 
 # WRITING
@@ -197,9 +239,9 @@ proc lef::macro {cell geometry ports sources} {
         refuse "$cell: height [um $y1] um differs from the row height [um $height] um"
     }
 
-    # labels to pieces
+    # labels to wires
     set names [lmap port $ports {dict get $port name}]
-    set owner {}
+    set wire_of [dict get $geometry wire_of]
     set found {}
     foreach label [dict get $geometry labels] {
         lassign $label name x y under
@@ -212,20 +254,22 @@ proc lef::macro {cell geometry ports sources} {
         if {$name ni $names} {
             continue
         }
-        dict lappend found $name $under
+        dict lappend found $name [dict get $wire_of $under]
     }
+    set owner {}
     foreach name $names {
         if {![dict exists $found $name]} {
             refuse "$cell: port $name has no label on Metal1"
         }
         set held [lsort -unique [dict get $found $name]]
         if {[llength $held] > 1} {
-            refuse "$cell: port $name is labelled on [llength $held] separate pieces of Metal1"
+            refuse "$cell: port $name is labelled on [llength $held] pieces of Metal1 that Via1 and Metal2 do not join"
         }
-        if {[dict exists $owner $held]} {
-            refuse "$cell: ports [dict get $owner $held] and $name are labelled on one piece of Metal1"
+        set node [dict get $geometry nodes $held node]
+        if {[dict exists $owner $node]} {
+            refuse "$cell: ports [dict get $owner $node] and $name are on one net"
         }
-        dict set owner $held $name
+        dict set owner $node $name
         dict set found $name $held
     }
 
@@ -243,38 +287,92 @@ proc lef::macro {cell geometry ports sources} {
         "  SYMMETRY X Y ;" \
         "  SITE $site ;"]
 
-    set pieces [dict get $geometry pieces]
+    set held {}
     foreach port $ports {
         set name [dict get $port name]
+        set wire [dict get $found $name]
+        dict set held $wire $name
         lappend lines "  PIN $name" \
             "    DIRECTION [dict get $port class] ;" \
             "    USE [dict get $port use] ;"
         if {[dict get $port shape] ne {}} {
             lappend lines "    SHAPE [dict get $port shape] ;"
         }
-        lappend lines "    PORT" "      LAYER Metal1 ;"
-        lappend lines {*}[rects [dict get $pieces [dict get $found $name]] "        "]
+        lappend lines {*}[antenna $cell $port [dict get $geometry nodes $wire]]
+        lappend lines "    PORT"
+        lappend lines {*}[layers $geometry [list $wire] "      "]
         lappend lines "    END" "  END $name"
     }
 
-    set blocked {}
-    dict for {number rectangles} $pieces {
-        if {![dict exists $owner $number]} {
-            lappend blocked {*}$rectangles
-        }
-    }
-    set obstructions {}
-    foreach {layer rectangles} [list Metal1 $blocked Via1 [dict get $geometry via1] Metal2 [dict get $geometry metal2]] {
-        if {[llength $rectangles]} {
-            lappend obstructions "      LAYER $layer ;" {*}[rects $rectangles "        "]
-        }
-    }
+    set blocked [lmap wire [lsort -integer [dict keys [dict get $geometry wires]]] {
+        if {[dict exists $held $wire]} continue
+        set wire
+    }]
+    set obstructions [layers $geometry $blocked "      "]
     if {[llength $obstructions]} {
         lappend lines "  OBS" {*}$obstructions "  END"
     }
 
     lappend lines "END $cell" "END LIBRARY"
     join $lines \n
+}
+
+# Metal1, Via1 and Metal2 of the given wires, one LAYER statement each
+proc lef::layers {geometry wires indent} {
+    set lines {}
+    foreach {layer key} {Metal1 metal1 Via1 via1 Metal2 metal2} {
+        set rectangles {}
+        foreach wire $wires {
+            foreach piece [dict get $geometry wires $wire $key] {
+                lappend rectangles {*}[dict get $geometry $key $piece]
+            }
+        }
+        if {[llength $rectangles]} {
+            lappend lines "${indent}LAYER $layer ;" {*}[rects $rectangles "$indent  "]
+        }
+    }
+    return $lines
+}
+
+# ANTENNA
+# Inputs carry the gate area of their net and outputs its diffusion, both in
+# um2 on Metal1, as the kit's LEF gives them. An input that also reaches
+# diffusion (a pass gate) carries that area as well.
+proc lef::antenna {cell port node} {
+    if {[dict get $port use] in {POWER GROUND}} {
+        return {}
+    }
+    set name [dict get $port name]
+    set gate [dict get $node gate]
+    set diffusion [dict get $node diffusion]
+    set lines {}
+    switch -glob -- [dict get $port class] {
+        INPUT - INOUT {
+            if {!$gate && !$diffusion} {
+                refuse "$cell: [string tolower [dict get $port class]] $name reaches no gate and no diffusion"
+            }
+            if {$diffusion} {
+                lappend lines "    ANTENNADIFFAREA [area $diffusion] LAYER Metal1 ;"
+            }
+            if {$gate} {
+                lappend lines "    ANTENNAMODEL OXIDE1 ;" "      ANTENNAGATEAREA [area $gate] LAYER Metal1 ;"
+            }
+        }
+        OUTPUT* {
+            if {!$diffusion} {
+                refuse "$cell: output $name reaches no diffusion"
+            }
+            lappend lines "    ANTENNADIFFAREA [area $diffusion] LAYER Metal1 ;"
+        }
+        default {
+            refuse "$cell: pin $name of direction [dict get $port class] has no antenna rule here"
+        }
+    }
+    return $lines
+}
+
+proc lef::area {square_nanometres} {
+    format %.4f [expr {$square_nanometres / 1.0e6}]
 }
 
 proc lef::write {cell gds script out} {

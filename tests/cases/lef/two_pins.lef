@@ -11,6 +11,8 @@ MACRO t
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0390 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.100 1.000 0.260 1.800 ;
@@ -20,9 +22,10 @@ MACRO t
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.1710 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.700 0.500 0.860 3.000 ;
+        RECT 0.700 0.500 0.860 3.600 ;
     END
   END X
   OBS

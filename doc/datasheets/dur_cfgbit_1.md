@@ -44,7 +44,7 @@ A signal pin's access is the number of Metal2 tracks that offer a Via1 crossing 
 
 | Cell | Pin | Metal2 tracks |
 |---|---|---:|
-| dur_cfgbit_1 | D | 2 |
+| dur_cfgbit_1 | D | 9 |
 | dur_cfgbit_1 | PA | 2 |
 | dur_cfgbit_1 | PB | 2 |
 | dur_cfgbit_1 | PC | 2 |
