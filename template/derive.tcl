@@ -571,6 +571,19 @@ proc derive::tie_contacts {gds kind boxes} {
     return [list $size [lindex $xs 0] $pitch [llength $xs]]
 }
 
+# Metal2 keep-out band along each row edge. The platform's power grid lands
+# Metal2 on the rail where a stripe crosses it, as tall as the rail at most,
+# and no cell check sees that landing, so a cell keeps its own Metal2 one
+# Metal2 space (M2.b) clear of the rail.
+proc derive::keepout {rail_width m2_spacing} {
+    foreach {what value} [list "rail width" $rail_width "Metal2 spacing" $m2_spacing] {
+        if {![string is double -strict $value] || $value <= 0} {
+            fail "Metal2 keep-out" "$what '$value' is not a positive number"
+        }
+    }
+    expr {$rail_width / 2.0 + $m2_spacing}
+}
+
 proc derive::template {site rails m1 m2 vias facts gds} {
     variable inverter
     variable tap_policy
@@ -599,6 +612,7 @@ proc derive::template {site rails m1 m2 vias facts gds} {
         }
     }
     dict set values via1 $vias
+    dict set values m2_keepout [keepout [dict get $rails rail_width] [dict get $m2 spacing]]
 
     # Wells and implants, x relative to the cell edges
     lassign [lindex [dict get $facts nwell] 0] nx0 ny0 nx1 ny1
@@ -674,6 +688,7 @@ proc derive::render {values sources} {
         "ROUTING LAYERS" {m1_direction m1_pitch m1_offset m1_width m1_spacing
                           m2_direction m2_pitch m2_offset m2_width m2_spacing}
         "VIA1" {via1}
+        "METAL2 KEEP-OUT" {m2_keepout}
         "WELLS AND IMPLANTS" {nwell_x_extend nwell_bottom nwell_top psd_x_extend psd_bands}
         "TIES" {ptap_y0 ptap_y1 ntap_y0 ntap_y1 tap_contact_size tap_contact_x0 tap_contact_pitch tap_policy}
         "GATE SPANS" {psd_pmos_gate_enclosure psd_nmos_gate_space nwell_pactiv_enclosure nwell_nactiv_space

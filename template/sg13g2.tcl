@@ -34,6 +34,9 @@ namespace eval template {
         Via1_s {cut {-0.095 -0.095 0.095 0.095} m1 {-0.145 -0.145 0.145 0.145} m2 {-0.19 -0.19 0.19 0.19} default 1}
     }
 
+    # METAL2 KEEP-OUT
+    variable m2_keepout 0.43
+
     # WELLS AND IMPLANTS
     variable nwell_x_extend 0.24
     variable nwell_bottom 1.75

@@ -155,6 +155,13 @@ test template-1.8 {committed template equals a fresh derive} -setup need_kit -bo
           && [file size $committed] == [file size $fresh]}
 } -result 1
 
+test template-1.9 {Metal2 keep-out band is half the rail width plus the Metal2 spacing} -setup need_kit -body {
+    set values [load_template [file join $scratch kit sg13g2.tcl]]
+    dict with values {
+        list $m2_keepout [derive::fmt [expr {$rail_width / 2.0 + $m2_spacing}]]
+    }
+} -result {0.43 0.43}
+
 # PARSING DETAILS
 
 test template-2.1 {numbers print without float noise} -body {
@@ -180,6 +187,10 @@ test template-2.4 {rails from a small stdcell LEF} -body {
     }
     list [derive::read_site $lef] $rails
 } -result {{site_width 0.48 height 3.78} {cell_width 1.44 cell_height 3.78 rail_layer Metal1 rail_width 0.44 vss_rail_y 0 vdd_rail_y 3.78}}
+
+test template-2.5 {keep-out halves the rail width and not the spacing} -body {
+    list [derive::fmt [derive::keepout 0.44 0.21]] [derive::fmt [derive::keepout 0.21 0.44]]
+} -result {0.43 0.545}
 
 # FAILURES
 
@@ -241,6 +252,15 @@ test template-3.10 {unknown option} -body {
     list [expr {$code != 0}] [string match "*unknown option '-lef'*" $message] \
         [file exists [file join $scratch unused]]
 } -result {1 1 0}
+
+test template-3.11 {Metal2 without a spacing fails, since the keep-out needs it} -body {
+    derive_fails no-m2-spacing -stdcell-lef [case small_stdcell.lef] \
+        -tech-lef [case tech_no_m2_spacing.lef] -gds $garbled_gds
+} -match glob -result {1 {} {*tech_no_m2_spacing.lef: LAYER Metal2 has no SPACING*}}
+
+test template-3.12 {a missing or garbled keep-out input fails} -body {
+    list [catch {derive::keepout 0.44 {}} first] $first [catch {derive::keepout 0.44x 0.21} second] $second
+} -result {1 {Metal2 keep-out: Metal2 spacing '' is not a positive number} 1 {Metal2 keep-out: rail width '0.44x' is not a positive number}}
 
 file delete -force $scratch
 cleanupTests
