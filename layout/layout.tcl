@@ -21,6 +21,13 @@ namespace eval layout {
     set rule(via1_size)   190   ;# V1.a
     set rule(diff_space)  210   ;# Act.b
 
+    # Magic names of the types that carry Metal2 or Via1 (ihp-sg13g2.tech)
+    variable metal2_layers {
+        metal2 m2 met2 rmetal2 rm2 rmet2 obsm2 m2fill allm2 *m2
+        via1 m2contact m2cut m2c via v v1
+        via2 m3contact m3cut m3c v2
+    }
+
     variable commands {}
     variable cell ""
     variable width 0
@@ -139,11 +146,34 @@ proc layout::span_rules {type side bound} {
     return $reasons
 }
 
+# METAL2 KEEP-OUT
+# The power grid's Metal2 landings on the rails are in no cell, so Metal2 and
+# Via1 are held out of the template's band along both row edges.
+proc layout::keepout_span {} {
+    if {![info exists ::template::m2_keepout]} {
+        error "layout: the template has no m2_keepout, regenerate template/sg13g2.tcl with template/derive.tcl"
+    }
+    set depth [nm $::template::m2_keepout]
+    return [list $depth [expr {[nm $::template::height] - $depth}]]
+}
+
+proc layout::outside_keepout {layer x0 y0 x1 y1} {
+    variable metal2_layers
+    if {$layer ni $metal2_layers} {
+        return
+    }
+    lassign [keepout_span] low high
+    if {$y0 < $low || $y1 > $high} {
+        error "layout: $layer rectangle [um $x0] [um $y0] [um $x1] [um $y1] enters the Metal2 keep-out band, which leaves y [um $low] to [um $high] um for Metal2 and Via1"
+    }
+}
+
 # SHAPES
 proc layout::paint {layer x0 y0 x1 y1} {
     if {$x1 <= $x0 || $y1 <= $y0} {
         error "layout: empty $layer rectangle [um $x0] [um $y0] [um $x1] [um $y1]"
     }
+    outside_keepout $layer $x0 $y0 $x1 $y1
     emit "box [um $x0]um [um $y0]um [um $x1]um [um $y1]um"
     emit "paint $layer"
 }

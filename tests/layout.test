@@ -469,13 +469,86 @@ test layout-7.10 {bars and straps keep their drawn width} -body {
 
 test layout-7.11 {Metal2 width at the minimum is accepted} -body {
     cell 2
-    outcome {layout::m2 0 0 1000 200}
+    outcome {layout::m2 0 1500 1000 1700}
 } -result accepted
 
 test layout-7.12 {Metal2 width 5 nm short is refused} -body {
     cell 2
-    outcome {layout::m2 0 0 1000 195}
+    outcome {layout::m2 0 1500 1000 1695}
 } -result {layout: Metal2 width 0.195 um is below the kit's minimum of 0.200 um}
+
+# METAL2 KEEP-OUT
+# The band is 0.43 um deep at both row edges. Shapes are drawn through every
+# procedure that paints Metal2 or Via1, at each edge and 5 nm past it.
+
+proc keepout_shapes {y0 y1} {
+    set centre [expr {($y0 + $y1) / 2}]
+    list [outcome [list layout::m2 0 $y0 1000 $y1]] \
+        [outcome [list layout::paint m2 0 $y0 1000 $y1]] \
+        [outcome [list layout::paint v1 400 $y0 600 $y1]] \
+        [outcome [list layout::via1 500 $centre]]
+}
+
+proc refusal {layer x0 y0 x1 y1} {
+    return "layout: $layer rectangle $x0 $y0 $x1 $y1 enters the Metal2 keep-out band, which leaves y 0.430 to 3.350 um for Metal2 and Via1"
+}
+
+test layout-9.1 {Metal2 and Via1 at the lower edge of the band are accepted} -body {
+    cell 2
+    keepout_shapes 430 630
+} -result [lrepeat 4 accepted]
+
+test layout-9.2 {Metal2 and Via1 5 nm into the lower band are refused} -body {
+    cell 2
+    keepout_shapes 425 625
+} -result [list [refusal m2 0.000 0.425 1.000 0.625] [refusal m2 0.000 0.425 1.000 0.625] \
+               [refusal v1 0.400 0.425 0.600 0.625] [refusal v1 0.400 0.425 0.600 0.625]]
+
+test layout-9.3 {Metal2 and Via1 at the upper edge of the band are accepted} -body {
+    cell 2
+    keepout_shapes 3150 3350
+} -result [lrepeat 4 accepted]
+
+test layout-9.4 {Metal2 and Via1 5 nm into the upper band are refused} -body {
+    cell 2
+    keepout_shapes 3155 3355
+} -result [list [refusal m2 0.000 3.155 1.000 3.355] [refusal m2 0.000 3.155 1.000 3.355] \
+               [refusal v1 0.400 3.155 0.600 3.355] [refusal v1 0.400 3.155 0.600 3.355]]
+
+test layout-9.5 {every Magic name of Metal2 and Via1 is held out of the band} -body {
+    cell 2
+    lsort -unique [lmap layer {metal2 met2 rm2 obsm2 m2fill via1 m2c via v v2 m3c} {
+        string map [list "layout: $layer " "layout: LAYER "] [outcome [list layout::paint $layer 0 3155 480 3355]]
+    }]
+} -result [list [refusal LAYER 0.000 3.155 0.480 3.355]]
+
+test layout-9.6 {Metal1 and poly may enter the band} -body {
+    cell 2
+    list [outcome {layout::m1 0 200 480 425}] [outcome {layout::paint poly 0 3355 130 3480}]
+} -result {accepted accepted}
+
+test layout-9.7 {a shape that spans the whole band is refused} -body {
+    cell 2
+    outcome {layout::m2 0 -220 200 4000}
+} -result [refusal m2 0.000 -0.220 0.200 4.000]
+
+test layout-9.8 {a template without the band is refused} -body {
+    cell 2
+    without_template_value m2_keepout {
+        outcome {layout::m2 0 1500 1000 1700}
+    }
+} -result {layout: the template has no m2_keepout, regenerate template/sg13g2.tcl with template/derive.tcl}
+
+test layout-9.9 {a garbled band depth is refused} -body {
+    cell 2
+    set saved $::template::m2_keepout
+    set ::template::m2_keepout 0.43x
+    try {
+        outcome {layout::m2 0 1500 1000 1700}
+    } finally {
+        set ::template::m2_keepout $saved
+    }
+} -result {layout: '0.43x' is not a number}
 
 # SIZING POINTS
 

@@ -291,21 +291,21 @@ box 0.580um 1.130um 0.740um 1.390um
 paint m1
 box 0.510um 1.110um 0.810um 1.410um
 paint poly
-box 1.025um 1.530um 1.325um 1.830um
+box 1.025um 1.525um 1.325um 1.825um
 paint poly
-box 1.095um 1.600um 1.255um 1.760um
+box 1.095um 1.595um 1.255um 1.755um
 paint pc
-box 1.095um 1.550um 1.255um 1.810um
+box 1.095um 1.545um 1.255um 1.805um
 paint m1
-box 1.025um 1.530um 1.325um 1.830um
+box 1.025um 1.525um 1.325um 1.825um
 paint poly
-box 2.575um 1.530um 2.875um 1.830um
+box 2.575um 1.525um 2.875um 1.825um
 paint poly
-box 2.645um 1.600um 2.805um 1.760um
+box 2.645um 1.595um 2.805um 1.755um
 paint pc
-box 2.645um 1.550um 2.805um 1.810um
+box 2.645um 1.545um 2.805um 1.805um
 paint m1
-box 2.575um 1.530um 2.875um 1.830um
+box 2.575um 1.525um 2.875um 1.825um
 paint poly
 box 3.070um 2.180um 3.370um 2.480um
 paint poly
@@ -405,11 +405,11 @@ box 0.240um 2.625um 0.400um 3.225um
 paint m1
 box 0.240um 0.600um 0.400um 3.225um
 paint m1
-box 0.240um 2.020um 2.405um 2.180um
+box 0.240um 1.985um 2.405um 2.145um
 paint m1
-box 2.245um 0.890um 2.405um 2.180um
+box 2.245um 0.890um 2.405um 2.145um
 paint m1
-box 1.765um 1.810um 1.925um 2.100um
+box 1.765um 1.810um 1.925um 2.065um
 paint m1
 box 1.850um 0.560um 2.010um 0.720um
 paint ndc
@@ -429,17 +429,17 @@ box 1.785um 0.580um 2.075um 0.780um
 paint m2
 box 1.785um 0.450um 2.075um 0.785um
 paint m1
-box 1.830um 2.420um 2.030um 2.620um
+box 1.830um 2.330um 2.030um 2.530um
 paint v1
-box 1.785um 2.415um 2.075um 2.625um
+box 1.785um 2.325um 2.075um 2.535um
 paint m1
-box 1.785um 2.420um 2.075um 2.620um
+box 1.785um 2.330um 2.075um 2.530um
 paint m2
-box 1.830um 0.680um 2.030um 2.520um
+box 1.830um 0.680um 2.030um 2.430um
 paint m2
-box 1.785um 2.440um 3.300um 2.600um
+box 1.785um 2.350um 3.300um 2.510um
 paint m1
-box 2.075um 2.44um 3.140um 2.6um
+box 2.075um 2.35um 3.140um 2.5100000000000002um
 label a_sb c m1
 box 3.480um 0.650um 3.640um 0.810um
 paint ndc
@@ -453,7 +453,7 @@ box 3.480um 2.625um 3.640um 3.225um
 paint m1
 box 3.480um 0.600um 3.640um 3.225um
 paint m1
-box 2.645um 1.600um 3.560um 1.760um
+box 2.645um 1.595um 3.560um 1.755um
 paint m1
 box 3.480um 0.9um 3.640um 1.4um
 label a_s c m1
@@ -473,9 +473,9 @@ box 4.620um 2.270um 4.780um 3.210um
 paint m1
 box 4.620um 0.550um 4.780um 3.210um
 paint m1
-box 4.175um 1.575um 4.945um 1.785um
+box 4.175um 1.570um 4.945um 1.780um
 paint m1
-box 0.815um 1.575um 1.585um 1.785um
+box 0.815um 1.570um 1.585um 1.780um
 paint m1
 box 0.580um 1.155um 1.925um 1.365um
 paint m1
@@ -484,8 +484,10 @@ label PA c m1
 port make 2
 port class input
 port use signal
-box 4.175um 1.575um 4.945um 1.785um
+box 4.175um 1.570um 4.945um 1.780um
 label qa c m1
+box 1.850um 2.430um 2.010um 2.630um
+paint m1
 box 21.450um 0.480um 22.440um 0.980um
 paint ndiff
 box 21.050um 0.480um 21.680um 1.220um
@@ -532,21 +534,21 @@ box 21.820um 1.130um 21.980um 1.390um
 paint m1
 box 21.750um 1.110um 22.050um 1.410um
 paint poly
-box 21.235um 1.530um 21.535um 1.830um
+box 21.235um 1.525um 21.535um 1.825um
 paint poly
-box 21.305um 1.600um 21.465um 1.760um
+box 21.305um 1.595um 21.465um 1.755um
 paint pc
-box 21.305um 1.550um 21.465um 1.810um
+box 21.305um 1.545um 21.465um 1.805um
 paint m1
-box 21.235um 1.530um 21.535um 1.830um
+box 21.235um 1.525um 21.535um 1.825um
 paint poly
-box 19.685um 1.530um 19.985um 1.830um
+box 19.685um 1.525um 19.985um 1.825um
 paint poly
-box 19.755um 1.600um 19.915um 1.760um
+box 19.755um 1.595um 19.915um 1.755um
 paint pc
-box 19.755um 1.550um 19.915um 1.810um
+box 19.755um 1.545um 19.915um 1.805um
 paint m1
-box 19.685um 1.530um 19.985um 1.830um
+box 19.685um 1.525um 19.985um 1.825um
 paint poly
 box 19.190um 2.180um 19.490um 2.480um
 paint poly
@@ -646,11 +648,11 @@ box 22.160um 2.625um 22.320um 3.225um
 paint m1
 box 22.160um 0.600um 22.320um 3.225um
 paint m1
-box 20.155um 2.020um 22.320um 2.180um
+box 20.155um 1.985um 22.320um 2.145um
 paint m1
-box 20.155um 0.890um 20.315um 2.180um
+box 20.155um 0.890um 20.315um 2.145um
 paint m1
-box 20.635um 1.810um 20.795um 2.100um
+box 20.635um 1.810um 20.795um 2.065um
 paint m1
 box 20.550um 0.560um 20.710um 0.720um
 paint ndc
@@ -670,17 +672,17 @@ box 20.485um 0.580um 20.775um 0.780um
 paint m2
 box 20.485um 0.450um 20.775um 0.785um
 paint m1
-box 20.530um 2.420um 20.730um 2.620um
+box 20.530um 2.330um 20.730um 2.530um
 paint v1
-box 20.485um 2.415um 20.775um 2.625um
+box 20.485um 2.325um 20.775um 2.535um
 paint m1
-box 20.485um 2.420um 20.775um 2.620um
+box 20.485um 2.330um 20.775um 2.530um
 paint m2
-box 20.530um 0.680um 20.730um 2.520um
+box 20.530um 0.680um 20.730um 2.430um
 paint m2
-box 19.260um 2.440um 20.775um 2.600um
+box 19.260um 2.350um 20.775um 2.510um
 paint m1
-box 19.420um 2.44um 20.485um 2.6um
+box 19.420um 2.35um 20.485um 2.5100000000000002um
 label b_sb c m1
 box 18.920um 0.650um 19.080um 0.810um
 paint ndc
@@ -694,7 +696,7 @@ box 18.920um 2.625um 19.080um 3.225um
 paint m1
 box 18.920um 0.600um 19.080um 3.225um
 paint m1
-box 19.000um 1.600um 19.915um 1.760um
+box 19.000um 1.595um 19.915um 1.755um
 paint m1
 box 18.920um 0.9um 19.080um 1.4um
 label b_s c m1
@@ -714,9 +716,9 @@ box 17.780um 2.270um 17.940um 3.210um
 paint m1
 box 17.780um 0.550um 17.940um 3.210um
 paint m1
-box 17.615um 1.575um 18.385um 1.785um
+box 17.615um 1.570um 18.385um 1.780um
 paint m1
-box 20.975um 1.575um 21.745um 1.785um
+box 20.975um 1.570um 21.745um 1.780um
 paint m1
 box 20.635um 1.155um 21.980um 1.365um
 paint m1
@@ -725,8 +727,10 @@ label PB c m1
 port make 3
 port class input
 port use signal
-box 17.615um 1.575um 18.385um 1.785um
+box 17.615um 1.570um 18.385um 1.780um
 label qb c m1
+box 20.550um 2.430um 20.710um 2.630um
+paint m1
 box 26.730um 0.480um 27.720um 0.980um
 paint ndiff
 box 26.330um 0.480um 26.960um 1.220um
@@ -773,21 +777,21 @@ box 27.100um 1.130um 27.260um 1.390um
 paint m1
 box 27.030um 1.110um 27.330um 1.410um
 paint poly
-box 26.515um 1.530um 26.815um 1.830um
+box 26.515um 1.525um 26.815um 1.825um
 paint poly
-box 26.585um 1.600um 26.745um 1.760um
+box 26.585um 1.595um 26.745um 1.755um
 paint pc
-box 26.585um 1.550um 26.745um 1.810um
+box 26.585um 1.545um 26.745um 1.805um
 paint m1
-box 26.515um 1.530um 26.815um 1.830um
+box 26.515um 1.525um 26.815um 1.825um
 paint poly
-box 24.965um 1.530um 25.265um 1.830um
+box 24.965um 1.525um 25.265um 1.825um
 paint poly
-box 25.035um 1.600um 25.195um 1.760um
+box 25.035um 1.595um 25.195um 1.755um
 paint pc
-box 25.035um 1.550um 25.195um 1.810um
+box 25.035um 1.545um 25.195um 1.805um
 paint m1
-box 24.965um 1.530um 25.265um 1.830um
+box 24.965um 1.525um 25.265um 1.825um
 paint poly
 box 24.470um 2.180um 24.770um 2.480um
 paint poly
@@ -887,11 +891,11 @@ box 27.440um 2.625um 27.600um 3.225um
 paint m1
 box 27.440um 0.600um 27.600um 3.225um
 paint m1
-box 25.435um 2.020um 27.600um 2.180um
+box 25.435um 1.985um 27.600um 2.145um
 paint m1
-box 25.435um 0.890um 25.595um 2.180um
+box 25.435um 0.890um 25.595um 2.145um
 paint m1
-box 25.915um 1.810um 26.075um 2.100um
+box 25.915um 1.810um 26.075um 2.065um
 paint m1
 box 25.830um 0.560um 25.990um 0.720um
 paint ndc
@@ -911,17 +915,17 @@ box 25.765um 0.580um 26.055um 0.780um
 paint m2
 box 25.765um 0.450um 26.055um 0.785um
 paint m1
-box 25.810um 2.420um 26.010um 2.620um
+box 25.810um 2.330um 26.010um 2.530um
 paint v1
-box 25.765um 2.415um 26.055um 2.625um
+box 25.765um 2.325um 26.055um 2.535um
 paint m1
-box 25.765um 2.420um 26.055um 2.620um
+box 25.765um 2.330um 26.055um 2.530um
 paint m2
-box 25.810um 0.680um 26.010um 2.520um
+box 25.810um 0.680um 26.010um 2.430um
 paint m2
-box 24.540um 2.440um 26.055um 2.600um
+box 24.540um 2.350um 26.055um 2.510um
 paint m1
-box 24.700um 2.44um 25.765um 2.6um
+box 24.700um 2.35um 25.765um 2.5100000000000002um
 label c_sb c m1
 box 24.200um 0.650um 24.360um 0.810um
 paint ndc
@@ -935,7 +939,7 @@ box 24.200um 2.625um 24.360um 3.225um
 paint m1
 box 24.200um 0.600um 24.360um 3.225um
 paint m1
-box 24.280um 1.600um 25.195um 1.760um
+box 24.280um 1.595um 25.195um 1.755um
 paint m1
 box 24.200um 0.9um 24.360um 1.4um
 label c_s c m1
@@ -955,9 +959,9 @@ box 23.060um 2.270um 23.220um 3.210um
 paint m1
 box 23.060um 0.550um 23.220um 3.210um
 paint m1
-box 22.895um 1.575um 23.665um 1.785um
+box 22.895um 1.570um 23.665um 1.780um
 paint m1
-box 26.255um 1.575um 27.025um 1.785um
+box 26.255um 1.570um 27.025um 1.780um
 paint m1
 box 25.915um 1.155um 27.260um 1.365um
 paint m1
@@ -966,8 +970,10 @@ label PC c m1
 port make 4
 port class input
 port use signal
-box 22.895um 1.575um 23.665um 1.785um
+box 22.895um 1.570um 23.665um 1.780um
 label qc c m1
+box 25.830um 2.430um 25.990um 2.630um
+paint m1
 box 6.495um 0.480um 12.345um 1.000um
 paint ndiff
 box 6.495um 2.700um 12.345um 3.300um
@@ -1250,15 +1256,15 @@ box 6.550um 0.530um 6.840um 0.730um
 paint m2
 box 6.550um 0.500um 6.840um 0.820um
 paint m1
-box 6.595um 2.800um 6.795um 3.000um
+box 6.595um 2.730um 6.795um 2.930um
 paint v1
-box 6.550um 2.795um 6.840um 3.005um
+box 6.550um 2.725um 6.840um 2.935um
 paint m1
-box 6.550um 2.800um 6.840um 3.000um
+box 6.550um 2.730um 6.840um 2.930um
 paint m2
 box 6.550um 2.720um 6.840um 3.050um
 paint m1
-box 6.595um 0.630um 6.795um 2.900um
+box 6.595um 0.630um 6.795um 2.830um
 paint m2
 box 12.065um 0.550um 12.225um 0.710um
 paint ndc
@@ -1296,11 +1302,11 @@ box 6.595um 1.790um 15.090um 1.990um
 paint m2
 box 4.620um 2.020um 7.040um 2.180um
 paint m1
-box 17.760um 2.830um 17.960um 3.030um
+box 17.760um 2.320um 17.960um 2.520um
 paint v1
-box 17.715um 2.825um 18.005um 3.035um
+box 17.715um 2.315um 18.005um 2.525um
 paint m1
-box 17.715um 2.830um 18.005um 3.030um
+box 17.715um 2.320um 18.005um 2.520um
 paint m2
 box 7.390um 2.320um 7.590um 2.520um
 paint v1
@@ -1310,8 +1316,6 @@ box 7.345um 2.320um 7.635um 2.520um
 paint m2
 box 7.340um 2.225um 7.640um 2.535um
 paint m1
-box 7.390um 2.420um 7.590um 2.930um
-paint m2
 box 11.630um 2.320um 11.830um 2.520um
 paint v1
 box 11.585um 2.315um 11.875um 2.525um
@@ -1320,17 +1324,7 @@ box 11.585um 2.320um 11.875um 2.520um
 paint m2
 box 11.580um 2.225um 11.880um 2.535um
 paint m1
-box 11.630um 2.420um 11.830um 2.930um
-paint m2
-box 7.390um 2.830um 17.960um 3.030um
-paint m2
-box 23.040um 0.600um 23.240um 0.800um
-paint v1
-box 22.995um 0.595um 23.285um 0.805um
-paint m1
-box 22.995um 0.600um 23.285um 0.800um
-paint m2
-box 23.040um 0.220um 23.240um 0.700um
+box 7.390um 2.320um 17.960um 2.520um
 paint m2
 box 7.920um 1.260um 8.120um 1.460um
 paint v1
@@ -1340,7 +1334,7 @@ box 7.875um 1.260um 8.165um 1.460um
 paint m2
 box 7.870um 1.230um 8.170um 1.540um
 paint m1
-box 7.920um 0.220um 8.120um 1.360um
+box 7.920um 0.530um 8.120um 1.360um
 paint m2
 box 11.230um 1.260um 11.430um 1.460um
 paint v1
@@ -1350,9 +1344,31 @@ box 11.185um 1.260um 11.475um 1.460um
 paint m2
 box 11.180um 1.230um 11.480um 1.540um
 paint m1
-box 11.230um 0.220um 11.430um 1.360um
+box 11.230um 0.530um 11.430um 1.360um
 paint m2
-box 7.920um 0.120um 23.240um 0.320um
+box 7.920um 0.430um 17.430um 0.630um
+paint m2
+box 17.230um 0.430um 17.430um 0.630um
+paint v1
+box 17.185um 0.425um 17.475um 0.635um
+paint m1
+box 17.185um 0.430um 17.475um 0.630um
+paint m2
+box 17.250um 0.530um 17.410um 3.250um
+paint m1
+box 17.230um 3.150um 17.430um 3.350um
+paint v1
+box 17.185um 3.145um 17.475um 3.355um
+paint m1
+box 17.185um 3.150um 17.475um 3.350um
+paint m2
+box 17.230um 3.150um 23.240um 3.350um
+paint m2
+box 23.040um 3.150um 23.240um 3.350um
+paint v1
+box 22.995um 3.145um 23.285um 3.355um
+paint m1
+box 22.995um 3.150um 23.285um 3.350um
 paint m2
 box 9.925um 0.550um 10.085um 0.710um
 paint ndc
@@ -1368,31 +1384,35 @@ box 8.520um 2.340um 10.085um 2.500um
 paint m1
 box 9.925um 1.280um 10.830um 1.440um
 paint m1
-box 1.100um 1.580um 1.300um 1.780um
+box 1.100um 1.575um 1.300um 1.775um
 paint v1
-box 1.055um 1.575um 1.345um 1.785um
+box 1.055um 1.570um 1.345um 1.780um
 paint m1
-box 1.055um 1.580um 1.345um 1.780um
+box 1.055um 1.575um 1.345um 1.775um
 paint m2
-box 1.100um 1.680um 1.300um 3.340um
+box 1.100um 1.675um 1.300um 3.250um
 paint m2
-box 21.260um 1.580um 21.460um 1.780um
+box 21.260um 1.575um 21.460um 1.775um
 paint v1
-box 21.215um 1.575um 21.505um 1.785um
+box 21.215um 1.570um 21.505um 1.780um
 paint m1
-box 21.215um 1.580um 21.505um 1.780um
+box 21.215um 1.575um 21.505um 1.775um
 paint m2
-box 21.260um 1.680um 21.460um 3.340um
+box 21.260um 1.675um 21.460um 2.840um
 paint m2
-box 26.540um 1.580um 26.740um 1.780um
+box 26.540um 1.575um 26.740um 1.775um
 paint v1
-box 26.495um 1.575um 26.785um 1.785um
+box 26.495um 1.570um 26.785um 1.780um
 paint m1
-box 26.495um 1.580um 26.785um 1.780um
+box 26.495um 1.575um 26.785um 1.775um
 paint m2
-box 26.540um 1.680um 26.740um 3.340um
+box 26.540um 1.675um 26.740um 2.840um
 paint m2
-box 1.100um 3.240um 26.740um 3.440um
+box 1.100um 3.150um 16.975um 3.350um
+paint m2
+box 16.775um 2.840um 16.975um 3.250um
+paint m2
+box 16.775um 2.740um 26.740um 2.940um
 paint m2
 box 5.615um 1.155um 6.385um 1.365um
 paint m1
@@ -1404,7 +1424,7 @@ box 5.115um 1.160um 5.405um 1.360um
 paint m2
 box 5.115um 1.155um 5.615um 1.365um
 paint m1
-box 5.160um 1.260um 5.360um 3.340um
+box 5.160um 1.260um 5.360um 3.250um
 paint m2
 box 13.295um 0.550um 13.455um 0.710um
 paint ndc

@@ -1,5 +1,15 @@
 source [file join [file dirname [info script]] .. dur_plat_1 core.tcl]
 
+# LATCH LANES
+# D and qc both cross copy B above its sb link, under the Metal2 keep-out
+# band, which leaves room for both only with the link's upper via 0.09 um
+# lower than in dur_plat_1. The PB lane and the D lane move down with it to
+# keep M1.b. No pin of this cell is on the D lane, so it may leave the Metal1
+# track.
+set plat::data_lane 1.675
+set plat::inverse_lane 2.065
+set plat::store_lane 2.43
+
 set wnv [layout::var wnv]
 set wpv [layout::var wpv]
 set wnq [layout::var wnq]
@@ -25,10 +35,12 @@ set y_lane 1.89              ;# y on Metal2 across the voter
 set nrm_bar 1.80             ;# lower edge of the poly joining the NRM gates
 set x_strap 0.97             ;# x, inside the nMOS row
 set u_strap 2.81             ;# u, inside the pMOS row
-set qc_bus 0.22              ;# Metal2 under the copies
-set qb_bus 2.93              ;# Metal2 over copy B
-set d_bus 3.34               ;# Metal2 over the whole cell
 set poly_to_diff 0.07        ;# Gat.d
+
+# METAL2 LANES AT THE KEEP-OUT BAND (um)
+set low_lane [expr {$::template::m2_keepout + 0.10}]                       ;# qc under the voter
+set high_lane [expr {$::template::height - $::template::m2_keepout - 0.10}] ;# D over A and the voter, qc over B
+set cross_lane [expr {$high_lane - 0.41}]                                  ;# D over B and C
 
 # KIT SPACINGS (nm)
 set m1_space 180
@@ -86,6 +98,19 @@ proc track_bar {y first last} {
     set bar [list [expr {$first * $pitch - $landing_half}] [expr {$y - 105}] [expr {$last * $pitch + $landing_half}] [expr {$y + 105}]]
     layout::m1 {*}$bar
     return $bar
+}
+
+# Draws a latch copy. The lowered link via leaves its Metal1 0.01 um short
+# of the sb contacts in column 6, so a strip of Metal1 joins the two.
+proc draw_copy {offset prefix ports {mirror 0}} {
+    set places [plat::draw $offset $prefix $ports $mirror]
+    set x [layout::cx 6]
+    if {$mirror} {
+        set x [expr {(2 * $offset + $plat::sites) * [nm $::template::site_width] - $x}]
+    }
+    set y [nm $plat::store_lane]
+    layout::m1 [expr {$x - 80}] $y [expr {$x + 80}] [expr {$y + 200}]
+    return $places
 }
 
 proc port_at {name order class rectangle} {
@@ -158,9 +183,9 @@ layout::begin dur_cfgbit_1 $sites
 layout::frame
 
 # COPIES
-set a [plat::draw 0 a_ {D {"" 0} P {PA 2} Q {qa 0}}]
-set b [plat::draw [expr {$copy_sites + $voter_sites}] b_ {D {"" 0} P {PB 3} Q {qb 0}} 1]
-set c [plat::draw [expr {2 * $copy_sites + $voter_sites}] c_ {D {"" 0} P {PC 4} Q {qc 0}} 1]
+set a [draw_copy 0 a_ {D {"" 0} P {PA 2} Q {qa 0}}]
+set b [draw_copy [expr {$copy_sites + $voter_sites}] b_ {D {"" 0} P {PB 3} Q {qb 0}} 1]
+set c [draw_copy [expr {2 * $copy_sites + $voter_sites}] c_ {D {"" 0} P {PC 4} Q {qc 0}} 1]
 if {[lindex [dict get $a q_column] 2] > $q_column_right} {
     error "dur_cfgbit_1: the Q column of copy A ends past [layout::um $q_column_right] um"
 }
@@ -270,9 +295,9 @@ layout::contacts vn 0 0.50 0.76
 layout::contacts vp 0 2.72 3.28
 layout::via1 $y0_x 630
 layout::m1 [expr {$y0_x - 145}] 500 [expr {$y0_x + 145}] 820
-layout::via1 $y0_x 2900
+layout::via1 $y0_x 2830
 layout::m1 [expr {$y0_x - 145}] 2720 [expr {$y0_x + 145}] 3050
-riser $y0_x 630 2900
+riser $y0_x 630 2830
 plat::through 18 {0.50 0.76} {2.72 3.28}
 set lane [nm $y_lane]
 layout::via1 [layout::cx 18] $lane
@@ -287,31 +312,41 @@ lassign [dict get $a q_column] qa_left
 layout::strap $input_lane $qa_left [expr {$qa_x + 80}]
 
 # QB
-# qb comes over copy B on Metal2 and drops to its two pads.
+# qb runs on Metal2 at the height of its two pads.
 lassign [dict get $b q_column] qb_left - qb_right
 set qb_column [expr {($qb_left + $qb_right) / 2}]
-set bus [nm $qb_bus]
+set bus [nm $high_pad]
 layout::via1 $qb_column $bus
 foreach x [list $qb_x $qb2_x] {
-    layout::via1 $x [nm $high_pad]
-    pad_metal $x [nm $high_pad] -40
-    riser $x [nm $high_pad] $bus
+    layout::via1 $x $bus
+    pad_metal $x $bus -40
 }
 run $bus $qb_x $qb_column
 
 # QC
-# qc comes under copy B on Metal2 and rises to its two pads.
+# qc leaves its pads under the voter and crosses copy B over the D run. It
+# changes lanes on a Metal1 jumper between the voter and copy B, where D
+# has already stepped down to its lower lane.
 lassign [dict get $c q_column] qc_left - qc_right
 set qc_column [expr {($qc_left + $qc_right) / 2}]
-set bus [nm $qc_bus]
-layout::via1 $qc_column 700
-riser $qc_column 700 $bus
+set low [nm $low_lane]
+set high [nm $high_lane]
 foreach x [list $qc_x $qc2_x] {
     layout::via1 $x [nm $low_pad]
     pad_metal $x [nm $low_pad] 25
-    riser $x [nm $low_pad] $bus
+    riser $x [nm $low_pad] $low
 }
-run $bus $qc_x $qc_column
+set jumper_x [expr {[layout::cright 34] - 120 + $m1_space + $landing_half}]
+if {$jumper_x + $landing_half + $m1_space > $qb_column - 80
+    || $jumper_x + 80 + $m1_space > $qb_column - $landing_half} {
+    error "dur_cfgbit_1: no room for the qc jumper between the voter and the qb column"
+}
+run $low $qc_x $jumper_x
+layout::via1 $jumper_x $low
+layout::m1 [expr {$jumper_x - 80}] $low [expr {$jumper_x + 80}] $high
+layout::via1 $jumper_x $high
+run $high $jumper_x $qc_column
+layout::via1 $qc_column $high
 
 # NRMN
 lassign [plat::through 10 {0.50 0.76} {2.72 3.28}] nrmn_left - nrmn_right
@@ -319,22 +354,31 @@ layout::strap $high_pad [expr {$upper_x - 80}] $nrmn_right
 layout::strap $low_pad $nrmn_left [expr {$lower_x + 80}]
 
 # D
-# The D bars of the three copies and the D pin meet on a Metal2 run along
-# the top of the cell.
-set bus [nm $d_bus]
-set d_ends {}
-foreach copy [list $a $b $c] {
+# The D bars of the three copies and the D pin meet on Metal2. D runs along
+# the top over copy A and the voter, and steps down past the voter to pass
+# under qc over copies B and C.
+set cross [nm $cross_lane]
+set link_top [expr {[nm $plat::store_lane] + 100}]
+if {$cross - 100 - $link_top < $m2_space || $high - $cross - 200 < $m2_space} {
+    error "dur_cfgbit_1: the D and qc runs over copy B do not fit between its sb link and the keep-out band"
+}
+set d_x {}
+foreach copy [list $a $b $c] top [list $high $cross $cross] {
     lassign [dict get $copy d_bar] x0 y0 x1 y1
     set x [expr {($x0 + $x1) / 2}]
     layout::via1 $x [expr {($y0 + $y1) / 2}]
-    riser $x [expr {($y0 + $y1) / 2}] $bus
-    lappend d_ends $x
+    riser $x [expr {($y0 + $y1) / 2}] $top
+    lappend d_x $x
 }
-run $bus [tcl::mathfunc::min {*}$d_ends] [tcl::mathfunc::max {*}$d_ends]
+lassign $d_x a_x - c_x
+set step_x [expr {$jumper_x - $landing_half - $m2_space - 100}]
+run $high $a_x $step_x
+riser $step_x $high $cross
+run $cross $step_x $c_x
 set d_bar [track_bar $pin_lane $d_first [expr {$d_first + 1}]]
 layout::via1 $d_via [nm $pin_lane]
 layout::m1 [expr {$d_via - $landing_half}] [lindex $d_bar 1] [lindex $d_bar 0] [lindex $d_bar 3]
-riser $d_via [nm $pin_lane] $bus
+riser $d_via [nm $pin_lane] $high
 
 # Q
 plat::through 22 {0.50 0.76} {2.58 3.28}
