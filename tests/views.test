@@ -268,12 +268,29 @@ test views-3.7 {a cell with no figures fails} -body {
     outcome {write_library $tree tinv_1}
 } -match glob -result {*no figures*}
 
-test views-3.8 {one enable pin makes a latch group, an enable shared with the data a statetable} -body {
+test views-3.8 {a latch group either way, with IQ as the output where the data pin does not enable} -body {
     set plat [char::model {function {Q = (P & D) | (!P & Q)} inputs {D P} outputs {Q}}]
     set celem [char::model {function {X = (A & B) | (X & (A | B))} inputs {A B} outputs {X}}]
-    list [string match {latch (IQ,IQN) *} [string trim [lindex [liberty::storage_lines {D P} [char::latch_form $plat Q]] 0]]] \
-        [string match {statetable ("A B", "IQ") *} [string trim [lindex [liberty::storage_lines {A B} [char::latch_form $celem X]] 0]]]
-} -result {1 1}
+    list [join [lmap line [liberty::storage_lines {D P} [char::latch_form $plat Q]] {string trim $line}]] \
+        [liberty::latch_function {D P} [char::latch_form $plat Q]] \
+        [join [lmap line [liberty::storage_lines {A B} [char::latch_form $celem X]] {string trim $line}]]
+} -result {{latch (IQ,IQN) { data_in : "D"; enable : "P"; }} IQ {latch (IQ,IQN) { data_in : "A"; enable : "(!A&!B)|(A&B)"; }}}
+
+# The C-element's output function is checked against its spec function with
+# IQ for X, at all eight levels of A, B and the held value.
+test views-3.14 {where the data pin also enables, the output is the next state over the inputs and IQ} -body {
+    set celem [char::model {function {X = (A & B) | (X & (A | B))} inputs {A B} outputs {X}}]
+    set text [liberty::latch_function {A B} [char::latch_form $celem X]]
+    set differ {}
+    foreach vector [char::all_vectors 3] {
+        lassign $vector a b held
+        set levels [dict create A $a B $b IQ $held]
+        if {[char::evaluate $text $levels] != [char::evaluate {(A & B) | (IQ & (A | B))} $levels]} {
+            lappend differ $vector
+        }
+    }
+    list $text $differ
+} -result {(A&B)|(A&IQ)|(B&IQ) {}}
 
 test views-3.9 {senses from the measured edges, either way round} -body {
     list [liberty::sense {{related_edge rise edge rise} {related_edge fall edge fall}}] \

@@ -224,7 +224,7 @@ proc liberty::cell_lines {figures spec size} {
     foreach output [dict get $model outputs] {
         lappend lines "    pin ($output) \{" "      direction : output;"
         if {[dict exists $latches $output]} {
-            lappend lines "      function : \"IQ\";"
+            lappend lines "      function : \"[latch_function $inputs [dict get $latches $output]]\";"
         } elseif {!$pulse} {
             set text [dict get $model functions $output]
             lappend lines "      function : \"[regsub -all {\s+} $text {}]\";"
@@ -363,37 +363,35 @@ proc liberty::disable_group {related members slews} {
     return $lines
 }
 
-# A latch group where the data reads pins other than the enable's; a
-# statetable otherwise, since OpenSTA finds no enable arc for a data pin that
-# also enables (the C-element's A and B).
 proc liberty::storage_lines {inputs form} {
-    set enable_cubes [char::cover $inputs [dict get $form enable]]
-    set data_cubes [char::cover $inputs [dict get $form data]]
-    set enable [char::cover_text $inputs $enable_cubes liberty]
-    set data [char::cover_text $inputs $data_cubes liberty]
+    set enable [char::cover_text $inputs [char::cover $inputs [dict get $form enable]] liberty]
+    set data [char::cover_text $inputs [char::cover $inputs [dict get $form data]] liberty]
+    list "    latch (IQ,IQN) \{" \
+        "      data_in : \"$data\";" \
+        "      enable : \"$enable\";" \
+        "    \}"
+}
+
+# Where a data pin also enables (the C-element's A), OpenSTA finds no enable
+# arc for it, warns, and times its arc at zero. The output is then written as
+# the next state over the inputs and IQ, which keeps the arcs combinational
+# in OpenSTA. A statetable would do the same, but yosys's read_liberty and
+# abc -liberty stop on it.
+proc liberty::latch_function {inputs form} {
+    set data [char::cover_text $inputs [char::cover $inputs [dict get $form data]] liberty]
+    set data_pins [lmap token [char::tokens $data $inputs] {expr {$token in $inputs ? $token : [continue]}}]
     set enable_pins [char::support $inputs [dict get $form enable]]
-    set data_pins [lsort -unique [lmap token [char::tokens $data $inputs] {
-        expr {$token in $inputs ? $token : [continue]}
-    }]]
-    set shared [lmap pin $data_pins {expr {$pin in $enable_pins ? $pin : [continue]}}]
-    if {![llength $shared]} {
-        return [list "    latch (IQ,IQN) \{" \
-            "      data_in : \"$data\";" \
-            "      enable : \"$enable\";" \
-            "    \}"]
+    if {![llength [lmap pin $data_pins {expr {$pin in $enable_pins ? $pin : [continue]}}]]} {
+        return IQ
     }
-    set rows {}
-    foreach vector [char::all_vectors [llength $inputs]] enabled [dict get $form enable] value [dict get $form data] {
-        set levels [lmap level $vector {expr {$level ? "H" : "L"}}]
-        set next [expr {$enabled ? ($value ? "H" : "L") : "N"}]
-        lappend rows "[join $levels { }] : - : $next"
+    set table {}
+    foreach enabled [dict get $form enable] value [dict get $form data] {
+        foreach held {0 1} {
+            lappend table [expr {$enabled ? $value : $held}]
+        }
     }
-    set lines [list "    statetable (\"[join $inputs { }]\", \"IQ\") \{" "      table : \"[lindex $rows 0], \\"]
-    foreach row [lrange $rows 1 end-1] {
-        lappend lines "               $row, \\"
-    }
-    lappend lines "               [lindex $rows end]\";" "    \}"
-    return $lines
+    set names [concat $inputs IQ]
+    char::cover_text $names [char::cover $names $table] liberty
 }
 
 # Arcs from the same related pins share a group unless their side states
