@@ -351,10 +351,10 @@ ngspice. Findings 22, 23, 27 and 28 come from reading.
      - The writers write only under build/, and ``signoff`` judges the build
        copies. ``make views`` copies them to the committed folders, and
        ``[[rebuilt]]`` pairs each committed family with its build copy.
-     - ``durable:rebuilt``, which pairs every cells/NAME/NAME.magic.tcl with
-       its copy in build/cells. The LEF, Liberty and Verilog pairs, and a
-       case that changes one line of a committed LEF and expects ``rebuilt``
-       to fail, stand under ``views:committed``.
+     - ``durable:rebuilt``, which pairs the committed Magic scripts, lef/,
+       lib/ and verilog/ with their build copies, and case lef-8.2 of
+       ``tests/lef.test``, which changes one line of a committed LEF and
+       expects ``rebuilt`` to fail.
    * - 23
      - The proof could not fail. Widths change delay and energy but not area
        or access, so most of a 12-point grid lies on the front. A search that
@@ -523,8 +523,12 @@ reading the plan and the work items drawn from those runs, and findings 35 to
      - The template states a Metal2 and Via1 keep-out band 0.43 um deep
        along each row edge (half the rail width plus M2.b), and the layout
        procedures refuse Metal2 and Via1 inside it.
-     - ``layout:m2_keepout``, with layout procedure cases at the band's edge
-       and 5 nm inside it, and ``durable:routed``.
+     - Cases template-1.9 and template-2.5 of ``tests/template.test`` (the
+       band's depth, from unequal inputs in both orders), layout-9.1 to
+       layout-9.9 of ``tests/layout.test`` (Metal2 and Via1 at each edge of
+       the band and 5 nm inside it). dur_cfgbit_1 is redrawn with its nearest
+       Metal2 0.43 um from a row edge (0.12 um before). The routed block
+       stands under ``durable:routed``.
    * - 36
      - Yosys stops on dur_celem_1's statetable (``Can't resolve wire name
        IQ``) and ``abc -liberty`` cannot read either Liberty file, so the
@@ -532,7 +536,13 @@ reading the plan and the work items drawn from those runs, and findings 35 to
      - serious
      - dur_celem_1 is written as a Liberty latch group. A test reads both
        files as the flow's synthesis does and with OpenSTA.
-     - ``views:liberty_synthesis``
+     - Cases synthesis-1.1 to synthesis-4.6 of ``tests/synthesis.test``.
+       The plan's latch form (X's function IQ) gives OpenSTA warning 1121
+       and times A to X at zero (synthesis-4.4), so X's function is the
+       next state, A&B or IQ with A or B, beside the latch group
+       (synthesis-3.3). Plain ``read_liberty`` still stops on dur_pgen_2,
+       whose P has no function: ``views:liberty_synthesis`` and the listed
+       misses synthesis-2.1 and synthesis-2.2.
    * - 37
      - Figures that cannot be right reached the Liberty files (three-state
        delays of dur_cfgbit_1 down to -1.1 ns, negative input energies per
@@ -642,3 +652,36 @@ found. Each is one part of finding 37.
        benches-4.1 and benches-4.2 (a 10 fC strike is withheld),
        benches-5.1, benches-5.2 and benches-6.1 to benches-6.3 of
        ``tests/benches.test``.
+
+Review of the views for a routed block
+--------------------------------------
+
+A small block of the library's cells was taken through the ORFS flow of the
+ihp-sg13g2 platform. Of its three faults, the synthesis one is row 36 and the
+power grid one row 35. The third follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 8 32 27
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 44
+     - The LEF carried no antenna data, which the router's antenna repair
+       reads, and a pin held only the Metal1 shape its label sits on. Pin D
+       of dur_cfgbit_1 held one of its four Metal1 bars (0.2667 of
+       0.7758 um2), the other three, joined through Via1 and Metal2, going
+       to OBS. No LEF was committed.
+     - serious
+     - A pin holds every Metal1 and Metal2 shape and Via1 cut of the wire
+       its label sits on. Inputs carry ANTENNAGATEAREA and outputs
+       ANTENNADIFFAREA from the GDS, as the kit's LEF writes them.
+       ``make views`` copies the LEF into lef/, which ``rebuilt`` pairs with
+       the build.
+     - Cases lef-6.1 to lef-6.4 (a pin whose net spans two Metal1 bars),
+       lef-7.1 and lef-7.6 (antenna areas against hand sums), lef-7.5 (the
+       kit's own cells against the kit's LEF) and lef-8.2 (one changed line
+       of a committed LEF fails ``rebuilt``) of ``tests/lef.test``.

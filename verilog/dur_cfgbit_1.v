@@ -23,25 +23,25 @@ module dur_cfgbit_1 (Q, RB, D, PA, PB, PC, NRM, RE);
     assign RB = RE ? Q : 1'bz;
 
     specify
-        (D => Q) = (0.2308, 0.2804);
-        if (PA & !PB & !PC) (NRM => Q) = (0.1653, 0.2438);
-        if (!PA & PB & PC) (NRM => Q) = (0.2288, 0.3051);
-        (posedge PA => (Q +: D)) = (0.2300, 0.3425);
-        (posedge PB => (Q +: D)) = (0.2688, 0.3783);
-        (posedge PC => (Q +: D)) = (0.3009, 0.4589);
-        (D => RB) = (0.3266, 0.3207);
-        if (PA & !PB & !PC) (NRM => RB) = (0.2606, 0.2849);
-        if (!PA & PB & PC) (NRM => RB) = (0.3243, 0.3475);
-        (posedge PA => (RB +: D)) = (0.3274, 0.3895);
-        (posedge PB => (RB +: D)) = (0.3640, 0.4193);
-        (posedge PC => (RB +: D)) = (0.3965, 0.5012);
-        (RE => RB) = (0.1807, 0.1586, 0.0787, 0.1807, 0.0411, 0.1586);
+        (D => Q) = (0.2388, 0.2915);
+        if (PA & !PB & !PC) (NRM => Q) = (0.1708, 0.2528);
+        if (!PA & PB & PC) (NRM => Q) = (0.2371, 0.3193);
+        (posedge PA => (Q +: D)) = (0.2351, 0.3524);
+        (posedge PB => (Q +: D)) = (0.2753, 0.3929);
+        (posedge PC => (Q +: D)) = (0.3210, 0.4848);
+        (D => RB) = (0.3346, 0.3317);
+        if (PA & !PB & !PC) (NRM => RB) = (0.2662, 0.2939);
+        if (!PA & PB & PC) (NRM => RB) = (0.3327, 0.3618);
+        (posedge PA => (RB +: D)) = (0.3326, 0.3995);
+        (posedge PB => (RB +: D)) = (0.3705, 0.4340);
+        (posedge PC => (RB +: D)) = (0.4166, 0.5273);
+        (RE => RB) = (0.1811, 0.1616, 0.0808, 0.1811, 0.0414, 0.1616);
         $setuphold(negedge PA, posedge D, 0.0856, -0.0839);
-        $setuphold(negedge PA, negedge D, 0.0701, -0.0684);
+        $setuphold(negedge PA, negedge D, 0.0674, -0.0657);
         $setuphold(negedge PB, posedge D, 0.0841, -0.0824);
-        $setuphold(negedge PB, negedge D, 0.0661, -0.0643);
-        $setuphold(negedge PC, posedge D, 0.0843, -0.0826);
-        $setuphold(negedge PC, negedge D, 0.0674, -0.0657);
+        $setuphold(negedge PB, negedge D, 0.0659, -0.0641);
+        $setuphold(negedge PC, posedge D, 0.0852, -0.0835);
+        $setuphold(negedge PC, negedge D, 0.0648, -0.0630);
     endspecify
 endmodule
 `endcelldefine

@@ -25,6 +25,7 @@ The flow needs these on PATH, as installed on the project's machines:
 - tclsh 8.6 and GNU make
 - the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`
 - a Python with the klayout module in `$PYTHON_EXE`
+- Yosys and OpenSTA (`sta`), which the tests use to read the Liberty files as the flow's synthesis and timing do
 - `signoff`, the machine's sign-off command (`signoff help`)
 
 ## Sizing a cell
