@@ -15,24 +15,24 @@ The arcs compared are:
 | Figure | Ours tt | Kit tt | Ours ss | Kit ss |
 |---|---:|---:|---:|---:|
 | Area (µm²) | 105.23 | 30.84 | 105.23 | 30.84 |
-| D to Q delay, rise (ps) | 230.8 | 216.8 | 365.7 | 330.9 |
-| D to Q delay, fall (ps) | 280.4 | 192.4 | 442.8 | 294.3 |
-| D to Q slew, rise (ps) | 69.8 | 51.7 | 108.7 | 79.8 |
-| D to Q slew, fall (ps) | 62.7 | 41.1 | 103.3 | 66.9 |
-| D to Q energy, rise (fJ) | 23.31 | 14.58 | 19.00 | 11.33 |
-| D to Q energy, fall (fJ) | 34.79 | 15.42 | 27.85 | 12.10 |
-| Pulse to Q delay, rise (ps) | 268.8 | 190.9 | 429.4 | 290.8 |
-| Pulse to Q delay, fall (ps) | 378.3 | 197.1 | 601.1 | 304.3 |
-| Pulse to Q slew, rise (ps) | 77.7 | 51.6 | 121.8 | 79.9 |
-| Pulse to Q slew, fall (ps) | 79.2 | 41.0 | 129.3 | 66.8 |
-| Pulse to Q energy, rise (fJ) | 13.56 | 12.44 | 11.02 | 9.39 |
-| Pulse to Q energy, fall (fJ) | 14.07 | 13.67 | 11.34 | 10.34 |
-| D capacitance (fF) | 13.86 | 2.28 | 13.43 | 2.13 |
-| PA capacitance (fF) | 4.17 | – | 4.05 | – |
-| PB capacitance (fF) | 4.20 | – | 4.11 | – |
-| PC capacitance (fF) | 4.20 | – | 4.08 | – |
-| NRM capacitance (fF) | 5.92 | – | 5.71 | – |
-| RE capacitance (fF) | 2.19 | – | 2.12 | – |
+| D to Q delay, rise (ps) | 238.8 | 216.8 | 379.4 | 330.9 |
+| D to Q delay, fall (ps) | 291.5 | 192.4 | 461.2 | 294.3 |
+| D to Q slew, rise (ps) | 70.3 | 51.7 | 109.4 | 79.8 |
+| D to Q slew, fall (ps) | 63.5 | 41.1 | 104.6 | 66.9 |
+| D to Q energy, rise (fJ) | 23.84 | 14.58 | 19.43 | 11.33 |
+| D to Q energy, fall (fJ) | 35.76 | 15.42 | 28.65 | 12.10 |
+| Pulse to Q delay, rise (ps) | 275.3 | 190.9 | 441.0 | 290.8 |
+| Pulse to Q delay, fall (ps) | 392.9 | 197.1 | 624.8 | 304.3 |
+| Pulse to Q slew, rise (ps) | 78.8 | 51.6 | 123.6 | 79.9 |
+| Pulse to Q slew, fall (ps) | 80.9 | 41.0 | 132.2 | 66.8 |
+| Pulse to Q energy, rise (fJ) | 13.45 | 12.44 | 10.94 | 9.39 |
+| Pulse to Q energy, fall (fJ) | 14.97 | 13.67 | 12.03 | 10.34 |
+| D capacitance (fF) | 13.54 | 2.28 | 13.28 | 2.13 |
+| PA capacitance (fF) | 4.17 | – | 4.07 | – |
+| PB capacitance (fF) | 4.17 | – | 4.06 | – |
+| PC capacitance (fF) | 4.19 | – | 4.06 | – |
+| NRM capacitance (fF) | 5.92 | – | 5.70 | – |
+| RE capacitance (fF) | 2.19 | – | 2.13 | – |
 | GATE capacitance (fF) | – | 2.28 | – | 2.13 |
 | Leakage (pW) | 931.0 | 368.5 | 4523.4 | 1700.6 |
 
@@ -44,7 +44,7 @@ A signal pin's access is the number of Metal2 tracks that offer a Via1 crossing 
 
 | Cell | Pin | Metal2 tracks |
 |---|---|---:|
-| dur_cfgbit_1 | D | 9 |
+| dur_cfgbit_1 | D | 3 |
 | dur_cfgbit_1 | PA | 2 |
 | dur_cfgbit_1 | PB | 2 |
 | dur_cfgbit_1 | PC | 2 |
@@ -58,4 +58,4 @@ A signal pin's access is the number of Metal2 tracks that offer a Via1 crossing 
 
 ## Source
 
-Our figures come from lib/durable_tt_1p20V_25C.lib and lib/durable_ss_1p08V_125C.lib at commit a8859f9. They were characterised by char/ on the netlist of `signoff extract` and written by views/liberty.tcl. The kit's figures come from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib (revision 0.1.4). Pin access was counted by access/count.tcl on build/lef/dur_cfgbit_1.lef, written from the layout of cells/dur_cfgbit_1/dur_cfgbit_1.magic.tcl at commit 78bf671, and on the kit's $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef.
+Our figures come from lib/durable_tt_1p20V_25C.lib and lib/durable_ss_1p08V_125C.lib at commit 318710d. They were characterised by char/ on the netlist of `signoff extract` and written by views/liberty.tcl. The kit's figures come from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib (revision 0.1.4). Pin access was counted by access/count.tcl on build/lef/dur_cfgbit_1.lef, written from the layout of cells/dur_cfgbit_1/dur_cfgbit_1.magic.tcl at commit df724aa, and on the kit's $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef.
