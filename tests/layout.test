@@ -515,7 +515,7 @@ test layout-9.4 {Metal2 and Via1 5 nm into the upper band are refused} -body {
 } -result [list [refusal m2 0.000 3.155 1.000 3.355] [refusal m2 0.000 3.155 1.000 3.355] \
                [refusal v1 0.400 3.155 0.600 3.355] [refusal v1 0.400 3.155 0.600 3.355]]
 
-test layout-9.5 {every Magic name of Metal2 and Via1 is held out of the band} -body {
+test layout-9.5 {the Magic names of Metal2 and Via1 that the procedures list, copied from the tech file, are refused in the band} -body {
     cell 2
     lsort -unique [lmap layer {metal2 met2 rm2 obsm2 m2fill via1 m2c via v v2 m3c} {
         string map [list "layout: $layer " "layout: LAYER "] [outcome [list layout::paint $layer 0 3155 480 3355]]
