@@ -4,7 +4,7 @@ configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases cfgbit_timing]
-source [file join $root benches cfgbit_timing timing.tcl]
+source [file join $root benches cfgbit_timing check.tcl]
 
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] cfgbit-timing-test-[pid]]
 file delete -force $scratch
@@ -325,6 +325,75 @@ test result-round-trip {the written dict reads back, and a missing figure fails 
     list [string match "# Written by benches/cfgbit_timing/timing.tcl*" $first] \
         [dict get $back ss PC width_high] [error_of {timing::read_result $path}]
 } -match glob -result {1 80.0 {*has no ss PB width_high}}
+
+# HELD COPY
+# The setup of copy C after the copy has held the old value, simulated in a
+# deck of its own, against the tt Liberty that make builds.
+
+test held-setup-pc {PC's setup with D falling from a held copy re-simulates within 5% or 2 ps at tt} -body {
+    set slew 18.6e-12
+    set simulated [check::held_setup tt PC c_s fall $slew]
+    set table [check::liberty_constraint [file join $root build lib durable_tt_1p20V_25C.lib] \
+        dur_cfgbit_1 D PC setup_falling fall $slew $slew]
+    list [check::within $simulated $table] [format %.2f $simulated] $table
+} -match glob -result {1 *}
+
+test within-share {5% of the table holds where it is wider than 2 ps, and a little past it fails} -body {
+    list [check::within 62.9 60.0] [check::within 63.01 60.0] [check::within 57.1 60.0] [check::within 56.99 60.0]
+} -result {1 0 1 0}
+
+test within-floor {2 ps holds where it is wider than 5% of the table, and a little past it fails} -body {
+    list [check::within 12.0 10.0] [check::within 12.01 10.0] [check::within 8.0 10.0] [check::within 7.99 10.0]
+} -result {1 0 1 0}
+
+test within-garbled {a value that is not a number fails} -body {
+    list [error_of {check::within {} 10.0}] [error_of {check::within 10.0 1.0.0}]
+} -result {{'' is not a number} {'1.0.0' is not a number}}
+
+test liberty-constraint {a constraint is read in ps by its clock, type and edge at the given slews} -body {
+    set path [file join $cases constraint.lib]
+    lmap value [list [check::liberty_constraint $path tcase_latch D PC setup_falling fall 18.6e-12 18.6e-12] \
+        [check::liberty_constraint $path tcase_latch D PC setup_falling rise 18.6e-12 18.6e-12] \
+        [check::liberty_constraint $path tcase_latch D PC hold_falling fall 5.1636e-10 18.6e-12]] {format %.2f $value}
+} -result {59.10 69.50 -173.10}
+
+test liberty-missing {a constraint the cell lacks fails} -body {
+    list [error_of {check::liberty_constraint [file join $cases constraint.lib] tcase_latch D PA setup_falling fall 18.6e-12 18.6e-12}] \
+        [error_of {check::liberty_constraint [file join $scratch none.lib] tcase_latch D PC setup_falling fall 18.6e-12 18.6e-12}]
+} -match glob -result {{*has 0 setup_falling groups on PA, not one} *}
+
+test liberty-garbled {a table with a value that is not a number fails} -body {
+    set path [file join $scratch garbled.lib]
+    set chan [open $path w]
+    puts $chan [string map {0.0591 0.05.91} [slurp [file join $cases constraint.lib]]]
+    close $chan
+    error_of {check::liberty_constraint $path tcase_latch D PC setup_falling fall 18.6e-12 18.6e-12}
+} -result {'0.05.91' is not a number}
+
+test held-verdicts {a held copy stores the new D only when it ends at the new rail} -setup {
+    set timing::vdd 1.2
+} -body {
+    set values {held.0.start 1.2 held.0.before 1.19 held.0.after 0.01 held.1.start 1.2 held.1.before 1.2 held.1.after 1.2}
+    check::held_verdicts fall $values 2
+} -result {1 0}
+
+test held-not-old {a copy that is not at the old value when the pulse opens or D moves stops the check} -setup {
+    set timing::vdd 1.2
+} -body {
+    list [error_of {check::held_verdicts fall {held.0.start 0.2 held.0.before 1.2 held.0.after 0.0} 1}] \
+        [error_of {check::held_verdicts rise {held.0.start 0.0 held.0.before 0.5 held.0.after 1.2} 1}]
+} -match glob -result {{*at 0.2 V at the start*} {*at 0.5 V at the before*}}
+
+test held-sources {the probe pulse opens after the hold and D moves the setup before its 50% fall} -setup {
+    set timing::vdd 1.2
+} -body {
+    set sources [check::held_sources fall 62.5 1.2 18.6e-12]
+    set falls [crossings [dict get $sources pulse] 0.6]
+    set moving [lindex [crossings [dict get $sources data] 0.6] 0]
+    set held [expr {([lindex $falls 2] - [lindex $falls 1]) * 1e9}]
+    list [expr {$held >= 100}] [format %.3f [expr {([lindex $falls 3] - $moving) * 1e12}]] \
+        [error_of {check::held_sources fall -1 1.2 18.6e-12}]
+} -result {1 62.500 {setup -1 ps lies outside 0 to 331.0 ps}}
 
 file delete -force $scratch
 cleanupTests

@@ -181,6 +181,180 @@ proc check::run {} {
     puts "every check agrees with the bench at $corner on $pin"
 }
 
+# HELD COPY
+# Setup from a copy that has held the old value for long, as a configuration
+# bit does between frames. An earlier pulse writes the old value, the copy
+# holds it for held_time, and the probe pulse then opens on the old D.
+# Each judge call is one ngspice session with a transient per value.
+namespace eval check {
+    variable held_time 100e-9
+    variable held_max_step 100e-12
+    variable held_resolution 0.1     ;# ps
+    variable held_coarse 8
+    variable allowed_share 0.05      ;# of the table value
+    variable allowed_floor 2.0       ;# ps
+}
+
+proc check::held_sources {edge setup vdd slew} {
+    variable held_time
+    set ramp [timing::ramp $slew]
+    set quick [timing::ramp 50e-12]
+    set new [expr {$edge eq "rise" ? $vdd : 0}]
+    set old [expr {$vdd - $new}]
+    set span [timing::race_span [dict create data_slew $slew pulse_slew $slew]]
+    if {$setup < 0 || $setup > $span} {
+        error "setup $setup ps lies outside 0 to $span ps"
+    }
+
+    set first 0.2e-9
+    set shut [expr {$first + $quick + 1e-9}]
+    set open [expr {$shut + $quick + $held_time + $ramp / 2}]
+    set close [expr {$open + $span * 1e-12 + $ramp + $timing::write_time}]
+    set move [expr {$close - $setup * 1e-12}]
+    set pulse [list 0 0 $first 0 [expr {$first + $quick}] $vdd $shut $vdd [expr {$shut + $quick}] 0 \
+        [expr {$open - $ramp / 2}] 0 [expr {$open + $ramp / 2}] $vdd \
+        [expr {$close - $ramp / 2}] $vdd [expr {$close + $ramp / 2}] 0]
+    set data [list 0 $old [expr {$move - $ramp / 2}] $old [expr {$move + $ramp / 2}] $new]
+    dict create data $data pulse $pulse start [expr {$open - $ramp / 2}] before [expr {$move - $ramp / 2}] \
+        after [expr {$close + $ramp / 2 + $timing::settle}]
+}
+
+proc check::held_deck {corner netlist pin node edge slew setups} {
+    variable options
+    variable held_max_step
+    set vdd [dict get $corner vdd]
+    set lines [list \
+        "* dur_cfgbit_1 setup on $pin from a copy that has held the old value, [dict get $corner name] corner" \
+        ".lib [file join [char::kit_root] libs.tech ngspice models cornerMOSlv.lib] [dict get $corner mos]" \
+        ".include \"$netlist\"" \
+        ".temp [dict get $corner temp]" \
+        ".option $options" \
+        "xdut [timing::ports $netlist] dur_cfgbit_1" \
+        "vvdd vdd 0 $vdd" \
+        "vvss vss 0 0" \
+        "vd d 0 pwl(0 0 1 0)"]
+    foreach other {PA PB PC} {
+        lappend lines [expr {$other eq $pin ? "vpulse [string tolower $other] 0 pwl(0 0 1 0)" : "v[string tolower $other] [string tolower $other] 0 0"}]
+    }
+    lappend lines "vnrm nrm 0 0" "vre re 0 0" "cq q 0 1f" "crb rb 0 1f" ".control"
+    set names {}
+    set index 0
+    foreach setup $setups {
+        set sources [held_sources $edge $setup $vdd $slew]
+        set stop [expr {[dict get $sources after] + 100e-12}]
+        lappend lines \
+            "alter @vd\[pwl\] = \[ [lmap value [dict get $sources data] {format %.12g $value}] \]" \
+            "alter @vpulse\[pwl\] = \[ [lmap value [dict get $sources pulse] {format %.12g $value}] \]" \
+            "tran 1e-12 [format %.12g $stop] 0 [format %.6g $held_max_step]"
+        foreach moment {start before after} {
+            lappend lines "meas tran $moment find v(xdut.$node) at=[format %.12g [dict get $sources $moment]]" \
+                "echo \"held.$index.$moment = \$&$moment\""
+            lappend names held.$index.$moment
+        }
+        lappend lines "destroy all"
+        incr index
+    }
+    lappend lines "quit" ".endc" ".end"
+    list [join $lines \n]\n $names
+}
+
+# The copy must hold the old value when the probe pulse opens and when D
+# moves; a run where it does not proves nothing and stops.
+proc check::held_verdicts {edge values count} {
+    set new [expr {$edge eq "rise" ? 1 : 0}]
+    set verdicts {}
+    for {set index 0} {$index < $count} {incr index} {
+        foreach moment {start before} {
+            set level [dict get $values held.$index.$moment]
+            if {![timing::near $level [expr {1 - $new}]]} {
+                error "run $index: the copy was at $level V at the $moment of the probe, not at the old value"
+            }
+        }
+        lappend verdicts [timing::near [dict get $values held.$index.after] $new]
+    }
+    return $verdicts
+}
+
+proc check::held_judge {corner netlist pin node edge slew folder setups} {
+    lassign [held_deck $corner $netlist $pin $node $edge $slew $setups] text names
+    set name held[incr ::check::held_sessions]
+    set chan [open [file join $folder $name.sp] w]
+    puts -nonewline $chan $text
+    close $chan
+    if {[catch {exec -ignorestderr bash -c "cd [list $folder] && ngspice -b $name.sp > $name.log 2>&1"} message]} {
+        error "ngspice failed: $message; see [file join $folder $name.log]"
+    }
+    set chan [open [file join $folder $name.log] r]
+    set log [read $chan]
+    close $chan
+    set errors [char::log_errors $log]
+    if {[llength $errors]} {
+        error "ngspice reported [llength $errors] errors, first: [lindex $errors 0]"
+    }
+    held_verdicts $edge [char::read_values $log $names] [llength $setups]
+}
+
+# Least setup in ps, to within held_resolution.
+proc check::held_setup {corner_name pin node edge slew} {
+    variable held_resolution
+    variable held_coarse
+    set corner [char::corner $corner_name]
+    set timing::vdd [dict get $corner vdd]
+    set netlist [file join $timing::root build extracted $timing::cell.spice]
+    if {![file isfile $netlist]} {
+        error "no extracted netlist $netlist"
+    }
+    set folder [file join [timing::folder] held $corner_name-$pin-$edge]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $timing::root .spiceinit] [file join $folder .spiceinit]
+    set ::check::held_sessions 0
+
+    set judge [list [namespace current]::held_judge $corner $netlist $pin $node $edge $slew $folder]
+    set span [timing::race_span [dict create data_slew $slew pulse_slew $slew]]
+    set candidates {}
+    for {set at 0} {$at < $held_coarse} {incr at} {
+        lappend candidates [expr {$span * $at / ($held_coarse - 1)}]
+    }
+    lassign [timing::coarse $judge $candidates] low high
+    set steps [expr {int(ceil(log(($high - $low) / $held_resolution) / log(2)))}]
+    timing::bisect $judge $low $high $steps
+}
+
+# LIBERTY
+# One constraint of a cell from a Liberty file, in ps, at a D slew and a
+# pulse slew given in seconds.
+proc check::liberty_constraint {path cell data clock type edge data_slew clock_slew} {
+    set library [libread::read_file $path]
+    set pin [libread::child [libread::child $library cell $cell] pin $data]
+    set found {}
+    foreach group [libread::children $pin timing] {
+        if {[dict exists $group attributes related_pin] && [libread::attribute $group related_pin] eq $clock
+                && [dict exists $group attributes timing_type] && [libread::attribute $group timing_type] eq $type} {
+            lappend found $group
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$cell pin $data has [llength $found] $type groups on $clock, not one"
+    }
+    set table [libread::table $library [libread::child [lindex $found 0] ${edge}_constraint]]
+    set point [list constrained_pin_transition [expr {$data_slew * 1e9}] related_pin_transition [expr {$clock_slew * 1e9}]]
+    expr {[libread::at $table $point] * 1e3}
+}
+
+# A table value re-simulates when it lies within 5% of itself or 2 ps of
+# the simulated one, whichever is wider.
+proc check::within {simulated table} {
+    variable allowed_share
+    variable allowed_floor
+    foreach value [list $simulated $table] {
+        if {![string is double -strict $value]} {
+            error "'$value' is not a number"
+        }
+    }
+    expr {abs($simulated - $table) <= max($allowed_share * abs($table), $allowed_floor)}
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch check::run message]} {
         puts stderr "cfgbit_timing check: $message"

@@ -23,3 +23,5 @@ Every probe of one round runs in a single transient: first the PA probes, then P
 ## Cross-check
 
 `tclsh benches/cfgbit_timing/check.tcl` repeats the PA figures at tt and the fastest slews as single writes in a deck of its own, with gear integration and the characteriser's tolerances. Every figure 10% past the measured value must pass, and every figure 10% short of it must fail (for width_high, at least one of the two values).
+
+`check::held_setup` measures a setup from a copy that an earlier pulse has written with the old value and that has then held it for 100 ns, with one transient per probe and a resolution of 0.1 ps. The test held-setup-pc in `tests/cfgbit_timing.test` runs it for PC with D falling at tt and 18.6 ps edges, and compares it with the tt Liberty. The table value must lie within 5% of itself or 2 ps of the simulated one, whichever is wider.
