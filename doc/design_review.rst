@@ -685,3 +685,21 @@ power grid one row 35. The third follows.
        lef-7.1 and lef-7.6 (antenna areas against hand sums), lef-7.5 (the
        kit's own cells against the kit's LEF) and lef-8.2 (one changed line
        of a committed LEF fails ``rebuilt``) of ``tests/lef.test``.
+
+Constraints of dur_cfgbit_1
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 8 32 27
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 45
+     - PC setup, D falling, tt, 18.6 ps: Liberty 59.1 ps, but a copy holding 1 needs 62.4 ps.
+     - moderate
+     - Races run from held and flipped copies, worse kept; bisection to 0.25 ps.
+     - held-setup-pc, measure-histories (``tests/cfgbit_timing.test``)

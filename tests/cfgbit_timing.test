@@ -36,21 +36,31 @@ proc error_of {script} {
 }
 
 # A copy that stores a race's new D when D moves 50 ps or more before the
-# pulse closes, and that is written by pulses of 60 ps or wider.
+# pulse closes (or the given lead for each history), and that is written by
+# pulses of 60 ps or wider. It starts each race from its history.
 proc fake_levels {before_rail round probes} {
+    history_levels $before_rail 50 50 $round $probes
+}
+
+proc history_levels {before_rail held flipped round probes} {
     set vdd $timing::vdd
     set found {}
     foreach probe $probes {
         set new [expr {[dict get $probe edge] eq "rise" ? 1 : 0}]
         set old [expr {1 - $new}]
+        set start $old
         if {[dict get $probe kind] eq "race"} {
-            set stored [expr {[dict get $probe offset] <= -50}]
+            set lead [set [dict get $probe history]]
+            set stored [expr {[dict get $probe offset] <= -$lead}]
+            if {[dict get $probe history] eq "flipped"} {
+                set start $new
+            }
         } else {
             set stored [expr {[dict get $probe width] >= 60}]
         }
         set before [expr {($before_rail eq "old" ? $old : $new) * $vdd}]
         set after [expr {($stored ? $new : $old) * $vdd}]
-        dict set found [timing::key $probe] [list $before $after]
+        dict set found [timing::key $probe] [list [expr {$start * $vdd}] $before $after]
     }
     return $found
 }
@@ -59,7 +69,8 @@ proc never_stores {round probes} {
     set found {}
     foreach probe $probes {
         set old [expr {[dict get $probe edge] eq "rise" ? 0 : 1}]
-        dict set found [timing::key $probe] [list [expr {$old * $timing::vdd}] [expr {$old * $timing::vdd}]]
+        set start [expr {[dict exists $probe history] && [dict get $probe history] eq "flipped" ? 1 - $old : $old}]
+        dict set found [timing::key $probe] [list [expr {$start * $timing::vdd}] [expr {$old * $timing::vdd}] [expr {$old * $timing::vdd}]]
     }
     return $found
 }
@@ -75,6 +86,20 @@ proc crossings {points level} {
         }
     }
     return $found
+}
+
+# Value of a PWL list at a time, held after its last point.
+proc level_at {points time} {
+    set value [lindex $points end]
+    set count [expr {[llength $points] / 2}]
+    for {set at 1} {$at < $count} {incr at} {
+        lassign [lrange $points [expr {2 * $at - 2}] [expr {2 * $at + 1}]] t1 v1 t2 v2
+        if {$time >= $t1 && $time <= $t2} {
+            set value [expr {$v1 + ($v2 - $v1) * ($time - $t1) / ($t2 - $t1)}]
+            break
+        }
+    }
+    format %.1f $value
 }
 
 # Start and end of the times where a source is above zero.
@@ -147,12 +172,12 @@ test coarse-twice {a coarse run whose verdict changes back fails} -body {
 
 # READING A ROUND
 
-set two_checks {{{PA race rise 18.6 18.6 -40.0000} a_s 1e-9 2e-9} {{PA race fall 18.6 18.6 -40.0000} a_s 3e-9 4e-9}}
+set two_checks {{{PA race rise 18.6 18.6 held -40.0000} a_s 0.5e-9 1e-9 2e-9} {{PA race fall 18.6 18.6 held -40.0000} a_s 2.5e-9 3e-9 4e-9}}
 
-test read-good {a whole log gives both levels of each probe} -body {
+test read-good {a whole log gives the three levels of each probe} -body {
     lassign [timing::read_round [slurp [file join $cases good.out]] $two_checks] found transients
-    list [dict get $found {PA race rise 18.6 18.6 -40.0000}] [dict get $found {PA race fall 18.6 18.6 -40.0000}] $transients
-} -result {{2.98072E-06 1.2} {1.19998 5.49729E-07} 1}
+    list [dict get $found {PA race rise 18.6 18.6 held -40.0000}] [dict get $found {PA race fall 18.6 18.6 held -40.0000}] $transients
+} -result {{3.10265E-06 2.98072E-06 1.2} {1.19998 1.19998 5.49729E-07} 1}
 
 test read-missing {a missing line fails with its name} -body {
     error_of {timing::read_round [slurp [file join $cases missing.out]] $two_checks}
@@ -185,9 +210,9 @@ test near-limits {a node counts as stored only inside 10% of its rail} -setup {
 test verdict-kinds {setup asks for the new value and hold for the old one} -setup {
     set timing::vdd 1.2
 } -body {
-    set probe {kind race pin PA node a_s edge rise data_slew 1.86e-11 pulse_slew 1.86e-11 offset -40.0 span 331.0}
-    set stored {0.0 1.2}
-    set kept {0.0 0.0}
+    set probe {kind race pin PA node a_s edge rise data_slew 1.86e-11 pulse_slew 1.86e-11 offset -40.0 span 331.0 history held}
+    set stored {0.0 0.0 1.2}
+    set kept {0.0 0.0 0.0}
     lmap {kind found} [list setup $stored setup $kept hold $stored hold $kept] {
         timing::verdict [dict create kind $kind node a_s edge rise] $probe $found
     }
@@ -197,8 +222,18 @@ test verdict-not-old {a copy that is not at the old value before the probe stops
     set timing::vdd 1.2
 } -body {
     set probe {kind width pin PB node b_s edge fall pulse_slew 1.86e-11 width 80.0}
-    error_of {timing::verdict {kind width node b_s edge fall} $probe {0.3 0.0}}
+    error_of {timing::verdict {kind width node b_s edge fall} $probe {0.3 0.3 0.0}}
 } -match glob -result {b_s was at 0.3 V before the probe at 80.0000 ps, not at the old value 1}
+
+test verdict-history {a race that does not start from its history stops the run} -setup {
+    set timing::vdd 1.2
+} -body {
+    set held {kind race pin PC node c_s edge fall data_slew 1.86e-11 pulse_slew 1.86e-11 offset -60.0 span 331.0 history held}
+    set flipped [dict replace $held history flipped]
+    set job {kind setup node c_s edge fall}
+    list [error_of {timing::verdict $job $held {0.0 1.2 0.0}}] [error_of {timing::verdict $job $flipped {1.2 1.2 0.0}}] \
+        [timing::verdict $job $held {1.2 1.2 0.0}] [timing::verdict $job $flipped {0.0 1.2 0.0}]
+} -result {{c_s was at 0.0 V when the held probe pulse at -60.0000 ps opened, not at 1} {c_s was at 1.2 V when the flipped probe pulse at -60.0000 ps opened, not at 0} 1 1}
 
 # WORST OF THE THREE COPIES
 
@@ -233,7 +268,7 @@ test worst-garbled {an entry that is not a number fails} -body {
 # SCHEDULER
 # A fake simulator with known thresholds stands in for ngspice.
 
-test measure-fake {every job lands within one step of the fake thresholds, in seven rounds} -setup {
+test measure-fake {every job lands within the resolution of the fake thresholds, in ten rounds} -setup {
     set timing::vdd 1.2
 } -body {
     set jobs [timing::jobs {1.86e-11}]
@@ -241,7 +276,7 @@ test measure-fake {every job lands within one step of the fake thresholds, in se
     set tables [timing::tables $jobs [dict get $outcome values] 1]
     set wrong {}
     foreach pin {PA PB PC} {
-        foreach {figure low high} {setup_rise 50 51.5 setup_fall 50 51.5 hold_rise -50 -48.5 hold_fall -50 -48.5 width_high 60 61.7} {
+        foreach {figure low high} {setup_rise 50 50.25 setup_fall 50 50.25 hold_rise -50 -49.75 hold_fall -50 -49.75 width_high 60 60.25} {
             set value [lindex [dict get $tables $pin $figure] 0 0]
             if {$value < $low || $value > $high} {
                 lappend wrong "$pin $figure $value"
@@ -249,7 +284,23 @@ test measure-fake {every job lands within one step of the fake thresholds, in se
         }
     }
     list [dict get $outcome rounds] $wrong
-} -result {7 {}}
+} -result {10 {}}
+
+test measure-histories {setup takes the history that needs the longer lead and hold the shorter, in either order} -setup {
+    set timing::vdd 1.2
+} -body {
+    set jobs [timing::jobs {1.86e-11}]
+    lmap {held flipped} {60 50 50 60} {
+        set outcome [timing::measure $jobs [list history_levels old $held $flipped]]
+        set tables [timing::tables $jobs [dict get $outcome values] 1]
+        list [lindex [dict get $tables PC setup_fall] 0 0] [lindex [dict get $tables PC hold_fall] 0 0]
+    }
+} -result {{60.0 -49.9} {60.0 -49.9}}
+
+test steps-resolution {a bracket is halved until it is no wider than the resolution} -body {
+    list [timing::steps 0.0 0.25] [timing::steps 0.0 64.0] [timing::steps 0.0 64.01] [timing::steps -94.6 0.0] \
+        [error_of {timing::steps 5.0 5.0}] [error_of {timing::steps 5.0 1.0}]
+} -result {0 8 9 9 {5.0 to 5.0 is no bracket} {5.0 to 1.0 is no bracket}}
 
 test measure-never-stores {a copy that never stores fails the run and names the measurement} -setup {
     set timing::vdd 1.2
@@ -268,12 +319,38 @@ test measure-not-old {a copy that starts at the new value fails the run} -setup 
 test train-race {D moves at the probe's offset from the 50% point of the closing pulse} -setup {
     set timing::vdd 1.2
 } -body {
-    set probe {kind race pin PA node a_s edge rise data_slew 5.1636e-10 pulse_slew 1.86e-11 offset -40.0 span 761.0}
-    set points [dict get [timing::train [list $probe]] points]
-    set closing [lindex [crossings [dict get $points pa] 0.6] 1]
-    set moving [lindex [crossings [dict get $points d] 0.6] 0]
-    format %.3f [expr {($moving - $closing) * 1e12}]
-} -result -40.000
+    lmap history {held flipped} {
+        set probe [dict create kind race pin PA node a_s edge rise data_slew 5.1636e-10 pulse_slew 1.86e-11 \
+            offset -40.0 span 761.0 history $history]
+        set points [dict get [timing::train [list $probe]] points]
+        set closing [lindex [crossings [dict get $points pa] 0.6] end]
+        set moving [lindex [crossings [dict get $points d] 0.6] end]
+        format %.3f [expr {($moving - $closing) * 1e12}]
+    }
+} -result {-40.000 -40.000}
+
+test train-held {a held race writes the old D with an earlier pulse and holds it for held_time} -setup {
+    set timing::vdd 1.2
+} -body {
+    set probe {kind race pin PC node c_s edge fall data_slew 1.86e-11 pulse_slew 1.86e-11 offset -60.0 span 331.0 history held}
+    set train [timing::train [list $probe]]
+    lassign [crossings [dict get $train points pc] 0.6] up down open close
+    set moves [crossings [dict get $train points d] 0.6]
+    lassign [lindex [dict get $train checks] 0] key node start
+    list [llength $moves] [expr {[lindex $moves 0] < $up}] [expr {$open - $down >= $timing::held_time}] \
+        [expr {[lindex $moves end] > $open}] [expr {$start > $down && $start < $open}]
+} -result {2 1 1 1 1}
+
+test train-flipped {a flipped race writes the new D first, and D is back at the old value when the probe pulse opens} -setup {
+    set timing::vdd 1.2
+} -body {
+    set probe {kind race pin PC node c_s edge fall data_slew 1.86e-11 pulse_slew 1.86e-11 offset -60.0 span 331.0 history flipped}
+    set train [timing::train [list $probe]]
+    lassign [crossings [dict get $train points pc] 0.6] up down open close
+    set data [dict get $train points d]
+    list [level_at $data $up] [level_at $data $down] [level_at $data $open] \
+        [expr {[lindex [crossings $data 0.6] end] > $open}]
+} -result {0.0 0.0 1.2 1}
 
 test train-width {a probe pulse is its width apart at 50%, below one ramp time too} -setup {
     set timing::vdd 1.2
@@ -294,7 +371,7 @@ test train-others-low {each copy's probes run with the other two pulses low} -se
     set probes {}
     foreach pin {PC PA PB} node {c_s a_s b_s} {
         lappend probes [dict create kind width pin $pin node $node edge rise pulse_slew 1.86e-11 width 80.0] \
-            [dict create kind race pin $pin node $node edge fall data_slew 1.86e-11 pulse_slew 1.86e-11 offset 10.0 span 331.0]
+            [dict create kind race pin $pin node $node edge fall data_slew 1.86e-11 pulse_slew 1.86e-11 offset 10.0 span 331.0 history held]
     }
     set train [timing::train $probes]
     set spans [lmap pin {pa pb pc} {busy [dict get $train points $pin]}]

@@ -36,12 +36,12 @@ module dur_cfgbit_1 (Q, RB, D, PA, PB, PC, NRM, RE);
         (posedge PB => (RB +: D)) = (0.3705, 0.4340);
         (posedge PC => (RB +: D)) = (0.4166, 0.5273);
         (RE => RB) = (0.1811, 0.1616, 0.0808, 0.1811, 0.0414, 0.1616);
-        $setuphold(negedge PA, posedge D, 0.0856, -0.0839);
-        $setuphold(negedge PA, negedge D, 0.0674, -0.0657);
-        $setuphold(negedge PB, posedge D, 0.0841, -0.0824);
-        $setuphold(negedge PB, negedge D, 0.0659, -0.0641);
-        $setuphold(negedge PC, posedge D, 0.0852, -0.0835);
-        $setuphold(negedge PC, negedge D, 0.0648, -0.0630);
+        $setuphold(negedge PA, posedge D, 0.0852, -0.0837);
+        $setuphold(negedge PA, negedge D, 0.0694, -0.0666);
+        $setuphold(negedge PB, posedge D, 0.0840, -0.0827);
+        $setuphold(negedge PB, negedge D, 0.0675, -0.0649);
+        $setuphold(negedge PC, posedge D, 0.0838, -0.0824);
+        $setuphold(negedge PC, negedge D, 0.0676, -0.0648);
     endspecify
 endmodule
 `endcelldefine

@@ -11,12 +11,14 @@ namespace eval timing {
     variable copies {PA a_s PB b_s PC c_s}  ;# pulse pin and the storage node of its copy
     variable figures {setup_rise setup_fall hold_rise hold_fall width_high}
     variable corners {tt ss}
-    variable steps 6
+    variable resolution 0.25        ;# ps, widest bracket a bisection may end on
     variable coarse_points 8
+    variable histories {held flipped}
     variable race_margin 300        ;# ps past both ramps, each side of the closing edge
     variable width_reach 700        ;# ps past the ramp time, widest coarse pulse
     variable write_time 300e-12     ;# pulse fully open on the old D before D may move
     variable reset_width 1e-9
+    variable held_time 10e-9        ;# old value held before a held race's probe pulse
     variable settle 1.5e-9
     variable gap 100e-12
     variable quick_slew 50e-12
@@ -27,9 +29,9 @@ namespace eval timing {
     variable levels {}
     variable stats {}
 
-    # ngspice's default tolerances moved some thresholds by three bisection
-    # steps against a run at reltol 1e-5 with 5 ps steps. These moved them by
-    # one step at most, and the trapezoidal method took 40% less time than gear.
+    # ngspice's default tolerances moved some thresholds by over 4 ps against
+    # a run at reltol 1e-5 with 5 ps steps. The trapezoidal method took 40%
+    # less time than gear. held-setup-pc repeats one figure with gear.
     variable options {reltol=1e-4 trtol=1}
 }
 
@@ -52,6 +54,19 @@ proc timing::coarse {judge candidates} {
     list [lindex $candidates [expr {$first - 1}]] [lindex $candidates $first]
 }
 
+# Halvings that bring a bracket to the resolution or below.
+proc timing::steps {low high} {
+    variable resolution
+    if {!($high > $low)} {
+        error "$low to $high is no bracket"
+    }
+    set steps 0
+    while {($high - $low) / (2.0 ** $steps) > $resolution} {
+        incr steps
+    }
+    return $steps
+}
+
 proc timing::bisect {judge low high steps} {
     lassign [{*}$judge [list $low $high]] low_passes high_passes
     if {$low_passes || !$high_passes} {
@@ -72,7 +87,12 @@ proc timing::bisect {judge low high steps} {
 # JOBS
 # Values are in ps. A race probe moves D at an offset from the 50% point of
 # the falling pulse, so setup s is offset -s and hold h is offset h, and a
-# setup and a hold job on the same grid point share their runs.
+# setup and a hold job on the same grid point share their runs. Each race
+# value runs with two histories of the copy: held, where an earlier pulse has
+# written the old value and the copy has held it for held_time, and flipped,
+# where the copy holds the new value until the probe pulse writes the old
+# one. The floating stack nodes of the keeper start from different levels in
+# the two, and a value passes only where it passes in both.
 
 proc timing::jobs {slews} {
     variable copies
@@ -135,18 +155,21 @@ proc timing::candidates {job} {
     return $points
 }
 
-proc timing::probe {job value} {
+proc timing::probes {job value} {
+    variable histories
     switch -- [dict get $job kind] {
         setup {set offset [expr {-$value}]}
         hold {set offset $value}
         width {
-            return [dict create kind width pin [dict get $job pin] node [dict get $job node] \
-                edge [dict get $job edge] pulse_slew [dict get $job pulse_slew] width $value]
+            return [list [dict create kind width pin [dict get $job pin] node [dict get $job node] \
+                edge [dict get $job edge] pulse_slew [dict get $job pulse_slew] width $value]]
         }
     }
-    dict create kind race pin [dict get $job pin] node [dict get $job node] edge [dict get $job edge] \
-        data_slew [dict get $job data_slew] pulse_slew [dict get $job pulse_slew] offset $offset \
-        span [race_span $job]
+    lmap history $histories {
+        dict create kind race pin [dict get $job pin] node [dict get $job node] edge [dict get $job edge] \
+            data_slew [dict get $job data_slew] pulse_slew [dict get $job pulse_slew] offset $offset \
+            span [race_span $job] history $history
+    }
 }
 
 proc timing::key {probe} {
@@ -154,12 +177,16 @@ proc timing::key {probe} {
     set slews [lmap name {data_slew pulse_slew} {
         expr {[dict exists $probe $name] ? [picoseconds [dict get $probe $name]] : "-"}
     }]
-    list [dict get $probe pin] [dict get $probe kind] [dict get $probe edge] {*}$slews [format %.4f $value]
+    set history [expr {[dict exists $probe history] ? [dict get $probe history] : "-"}]
+    list [dict get $probe pin] [dict get $probe kind] [dict get $probe edge] {*}$slews $history [format %.4f $value]
 }
 
 # VERDICTS
-# The copy must hold the old value just before D moves (race) or before the
-# probe pulse opens (width); otherwise the run proves nothing and stops.
+# Levels are read when the probe pulse opens, when D moves and after the
+# write. The copy must hold the old value when D moves (race) or when the
+# probe pulse opens (width), and a race must start from its history: the old
+# value where it was held, the new one where the probe pulse flips it.
+# Otherwise the run proves nothing and stops.
 
 proc timing::near {level value} {
     variable vdd
@@ -168,9 +195,16 @@ proc timing::near {level value} {
 }
 
 proc timing::verdict {job probe found} {
-    lassign $found before after
+    lassign $found start before after
     set new [expr {[dict get $job edge] eq "rise" ? 1 : 0}]
     set old [expr {1 - $new}]
+    if {[dict get $probe kind] eq "race"} {
+        set history [dict get $probe history]
+        set first [expr {$history eq "flipped" ? $new : $old}]
+        if {![near $start $first]} {
+            error "[dict get $job node] was at $start V when the $history probe pulse at [lindex [key $probe] end] ps opened, not at $first"
+        }
+    }
     if {![near $before $old]} {
         error "[dict get $job node] was at $before V before the probe at [lindex [key $probe] end] ps, not at the old value $old"
     }
@@ -182,30 +216,38 @@ proc timing::verdict {job probe found} {
 
 proc timing::judge {job values} {
     variable levels
-    set probes [lmap value $values {probe $job $value}]
     set missing {}
-    foreach probe $probes {
-        if {![dict exists $levels [key $probe]]} {
-            lappend missing $probe
+    foreach value $values {
+        foreach probe [probes $job $value] {
+            if {![dict exists $levels [key $probe]]} {
+                lappend missing $probe
+            }
         }
     }
     if {[llength $missing]} {
         yield [list need $missing]
     }
-    lmap probe $probes {verdict $job $probe [dict get $levels [key $probe]]}
+    lmap value $values {
+        set passes 1
+        foreach probe [probes $job $value] {
+            if {![verdict $job $probe [dict get $levels [key $probe]]]} {
+                set passes 0
+            }
+        }
+        set passes
+    }
 }
 
 proc timing::solve {job} {
-    variable steps
     set judge [list [namespace current]::judge $job]
     lassign [coarse $judge [candidates $job]] low high
-    list done [bisect $judge $low $high $steps]
+    list done [bisect $judge $low $high [steps $low $high]]
 }
 
 # SCHEDULER
 # Every job is a coroutine that waits for its probes. Each round gathers the
-# probes of all waiting jobs into one simulation, so the six steps cost six
-# rounds rather than six runs per job.
+# probes of all waiting jobs into one simulation, so the bisection steps
+# cost a round each rather than a run per job and step.
 
 proc timing::measure {jobs simulate} {
     variable levels
@@ -354,9 +396,10 @@ proc timing::worst {tables} {
 
 # TRAIN
 # One transient per round runs every probe in turn: the PA probes, then PB,
-# then PC, with the other two pulses held low. A race probe opens the pulse
-# on the old D, so the copy holds the old value before D moves. A width probe
-# first writes the old value with a wide reset pulse.
+# then PC, with the other two pulses held low. A race probe first writes its
+# history with a wide pulse, then opens the probe pulse on the old D, so the
+# copy holds the old value before D moves. A width probe first writes the
+# old value with a wide reset pulse.
 
 proc timing::train {probes} {
     variable copies
@@ -371,12 +414,12 @@ proc timing::train {probes} {
     foreach {pin node} $copies {
         foreach probe [alternated $pin $probes] {
             if {[dict get $probe kind] eq "race"} {
-                lassign [race_event $probe $time $level points] before after time
+                lassign [race_event $probe $time $level points] start before after time
             } else {
-                lassign [width_event $probe $time $level points] before after time
+                lassign [width_event $probe $time $level points] start before after time
             }
             set level [expr {[dict get $probe edge] eq "rise" ? 1 : 0}]
-            lappend checks [list [key $probe] $node $before $after]
+            lappend checks [list [key $probe] $node $start $before $after]
         }
     }
     dict create points $points checks $checks stop [expr {$time + 100e-12}]
@@ -415,22 +458,44 @@ proc timing::race_event {probe time level pointsName} {
     variable gap
     variable quick_slew
     variable write_time
+    variable reset_width
+    variable held_time
     variable settle
     set pin [string tolower [dict get $probe pin]]
     set data_ramp [ramp [dict get $probe data_slew]]
     set pulse_ramp [ramp [dict get $probe pulse_slew]]
+    set quick [ramp $quick_slew]
     set old [expr {[dict get $probe edge] eq "rise" ? 0 : 1}]
     set span [dict get $probe span]
     set offset [dict get $probe offset]
     if {abs($offset) > $span + 1e-6} {
         error "offset $offset ps lies outside the race span of $span ps"
     }
-    if {$level != $old} {
-        set quick [ramp $quick_slew]
-        slope points d $time [expr {$time + $quick}] $level $old
-        set time [expr {$time + $quick}]
+    switch -- [dict get $probe history] {
+        held {set first $old}
+        flipped {set first [expr {1 - $old}]}
+        default {error "unknown history '[dict get $probe history]'"}
     }
 
+    # HISTORY
+    if {$level != $first} {
+        slope points d $time [expr {$time + $quick}] $level $first
+        set time [expr {$time + $quick}]
+    }
+    set start [expr {$time + $gap}]
+    slope points $pin $start [expr {$start + $quick}] 0 1
+    set shut [expr {$start + $quick + $reset_width}]
+    slope points $pin $shut [expr {$shut + $quick}] 1 0
+    set time [expr {$shut + $quick}]
+    if {$first == $old} {
+        set time [expr {$time + $held_time - $gap}]
+    } else {
+        set back [expr {$time + $write_time}]
+        slope points d $back [expr {$back + $quick}] $first $old
+        set time [expr {$back + $quick}]
+    }
+
+    # PROBE
     set width [expr {$span * 1e-12 + ($data_ramp + $pulse_ramp) / 2 + $write_time}]
     set open [expr {$time + $gap + $pulse_ramp / 2}]
     set close [expr {$open + $width}]
@@ -440,7 +505,7 @@ proc timing::race_event {probe time level pointsName} {
     slope points d [expr {$move - $data_ramp / 2}] [expr {$move + $data_ramp / 2}] $old [expr {1 - $old}]
     set before [expr {$move - $data_ramp / 2}]
     set after [expr {max($close + $pulse_ramp / 2, $move + $data_ramp / 2) + $settle}]
-    list $before $after $after
+    list [expr {$open - $pulse_ramp / 2}] $before $after $after
 }
 
 # The probe pulse keeps the slope of its slew. Below one ramp time the two
@@ -485,7 +550,7 @@ proc timing::width_event {probe time level pointsName} {
         dict lappend points $pin $fall 0
     }
     set after [expr {$fall + $settle}]
-    list $rise $after $after
+    list $rise $rise $after $after
 }
 
 proc timing::pwl {name node points} {
@@ -497,7 +562,7 @@ proc timing::pwl {name node points} {
             error "the $name source goes back in time at [format %.6g $time] s"
         }
         set last $time
-        lappend chunk [format %.6g $time] [format %.6g $value]
+        lappend chunk [format %.12g $time] [format %.6g $value]
         if {[llength $chunk] >= 16} {
             lappend lines "+ [join $chunk { }]"
             set chunk {}
@@ -544,12 +609,12 @@ proc timing::deck {corner round netlist train} {
     set measures {}
     set index 0
     foreach check [dict get $train checks] {
-        lassign $check key node before after
-        lappend measures \
-            "meas tran before$index find v(xdut.$node) at=[format %.6g $before]" \
-            "meas tran after$index find v(xdut.$node) at=[format %.6g $after]" \
-            "echo \"probe.$index.before = \$&before$index\"" \
-            "echo \"probe.$index.after = \$&after$index\""
+        lassign $check key node start before after
+        foreach moment {start before after} {
+            lappend measures \
+                "meas tran $moment$index find v(xdut.$node) at=[format %.12g [set $moment]]" \
+                "echo \"probe.$index.$moment = \$&$moment$index\""
+        }
         incr index
     }
     string map [list \
@@ -566,13 +631,13 @@ proc timing::deck {corner round netlist train} {
         @SOURCES@ [join $sources \n] \
         @SAVES@ [join $saves { }] \
         @STEP@ 1e-12 \
-        @STOP@ [format %.6g [dict get $train stop]] \
+        @STOP@ [format %.12g [dict get $train stop]] \
         @MAX_STEP@ [format %.6g $max_step] \
         @MEASURES@ [join $measures \n]] $template
 }
 
 # READING A ROUND
-# Each probe must print both levels as numbers, with no error in the log.
+# Each probe must print its three levels as numbers, with no error in the log.
 
 proc timing::read_round {log checks} {
     set errors [char::log_errors $log]
@@ -581,13 +646,13 @@ proc timing::read_round {log checks} {
     }
     set names {session.transients}
     for {set index 0} {$index < [llength $checks]} {incr index} {
-        lappend names probe.$index.before probe.$index.after
+        lappend names probe.$index.start probe.$index.before probe.$index.after
     }
     set values [char::read_values $log $names]
     set found {}
     set index 0
     foreach check $checks {
-        dict set found [lindex $check 0] [list [dict get $values probe.$index.before] [dict get $values probe.$index.after]]
+        dict set found [lindex $check 0] [lmap moment {start before after} {dict get $values probe.$index.$moment}]
         incr index
     }
     list $found [dict get $values session.transients]

@@ -16,7 +16,14 @@ Each copy is judged on its own storage node (a_s for PA, b_s for PB, c_s for PC)
 
 Setup and hold have a row per D slew and a column per pulse slew. width_high has one value per pulse slew and is the larger of the widths that write 1 and 0. The slews are the characteriser's constraint slews (the first three of the kit's constraint template, 18.6, 516.36 and 1263 ps). Negative hold values are normal for this latch, because a D edge just before the pulse closes is already too late to be stored.
 
-Every figure is found by six bisection steps between the two points of an eight-point coarse run where the verdict changes. A coarse run with no change, or with more than one, stops the measurement with the name of the figure. So does a copy that is not at the old value just before D moves or before the probe pulse opens.
+Each setup and hold value is run from two histories of the copy, and it passes only where it passes in both, so each table holds the worse of the two:
+
+- held: a 1 ns pulse writes the old value, and the copy holds it for 10 ns before the probe pulse opens on the old D;
+- flipped: a 1 ns pulse writes the new value, D returns to the old value, and the probe pulse flips the copy to it.
+
+The node between the two pMOS of each keeper (c_p2 in copy C) floats while the pulse is high, and it starts from a different level in the two histories. A copy that has held the old value can need D to move earlier for a setup than one that the probe pulse has just flipped.
+
+Every figure is found by an eight-point coarse run and then by bisection between the two points where the verdict changes, until the bracket is 0.25 ps or narrower. A coarse run with no change, or with more than one, stops the measurement with the name of the figure. So does a copy that is not at the old value just before D moves or before a width probe's pulse opens, and a race whose copy does not start from its history when the probe pulse opens.
 
 Every probe of one round runs in a single transient: first the PA probes, then PB, then PC. A setup probe and a hold probe at the same D offset are the same write, so they share their runs. The run prints its transients and seconds per transient per round and per corner.
 
