@@ -686,8 +686,8 @@ power grid one row 35. The third follows.
        kit's own cells against the kit's LEF) and lef-8.2 (one changed line
        of a committed LEF fails ``rebuilt``) of ``tests/lef.test``.
 
-Constraints of dur_cfgbit_1
----------------------------
+Constraint tables
+-----------------
 
 .. list-table::
    :header-rows: 1
@@ -703,3 +703,8 @@ Constraints of dur_cfgbit_1
      - moderate
      - Races run from held and flipped copies, worse kept; bisection to 0.25 ps.
      - held-setup-pc, measure-histories (``tests/cfgbit_timing.test``)
+   * - 46
+     - No document gave the 1 fF output load of the constraint tables, and a heavier load on Q moves dur_plat_1's hold later at slow P edges.
+     - moderate
+     - README and the cfgbit_timing README state the load.
+     - No test, the change is to documents alone.

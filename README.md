@@ -52,7 +52,7 @@ make test             # the tcltest suite, then signoff run signoff/durable.toml
 make views            # copy the generated scripts, LEF, Liberty and Verilog into the committed folders
 ```
 
-`make` writes only under `build/`: the generated Magic script, the GDS with the kit's flat pSD bands, the LEF written from that GDS, the CDL with the chosen sizing values (`build/cdl/NAME.cdl`, the schematic that sign-off compares the layout with), the netlist that `signoff extract` writes, one ngspice session per cell and corner, and the Liberty and Verilog written from those sessions. Single steps are `make cells`, `make extract`, `make char` and `make views-build`. `WORKERS` sets how many ngspice sessions run at once (one thread each).
+`make` writes only under `build/`: the generated Magic script, the GDS with the kit's flat pSD bands, the LEF written from that GDS, the CDL with the chosen sizing values (`build/cdl/NAME.cdl`, the schematic that sign-off compares the layout with), the netlist that `signoff extract` writes, one ngspice session per cell and corner, and the Liberty and Verilog written from those sessions. Setup, hold and minimum pulse width are characterised with 1 fF on every output. A heavier load on Q of dur_plat_1 moves its hold later at slow P edges. Single steps are `make cells`, `make extract`, `make char` and `make views-build`. `WORKERS` sets how many ngspice sessions run at once (one thread each).
 
 The committed views (`cells/NAME/NAME.magic.tcl`, `lef/`, `lib/`, `verilog/`) are copies made by `make views`, and sign-off checks that they equal the rebuilt ones.
 

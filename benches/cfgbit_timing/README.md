@@ -6,7 +6,7 @@ signoff drives dur_cfgbit_1 with `vectors`, and with vectors it does not simulat
 
 ## Method
 
-Each copy is judged on its own storage node (a_s for PA, b_s for PB, c_s for PC), with the other two pulses and NRM held low. A value is stored when the node ends within 10% of its rail, 1.5 ns after the last edge of the write.
+Each copy is judged on its own storage node (a_s for PA, b_s for PB, c_s for PC), with the other two pulses and NRM held low. Q and RB carry 1 fF each. A value is stored when the node ends within 10% of its rail, 1.5 ns after the last edge of the write.
 
 | Figure | Passes when |
 |---|---|
