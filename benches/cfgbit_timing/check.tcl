@@ -68,30 +68,32 @@ proc check::sources {case vdd slew} {
     list $data $pulse $start
 }
 
-proc check::deck {corner netlist cases slew} {
-    variable node
+# Title, models, the cell and its fixed sources, up to .control. D and the
+# probed pulse pin are PWL sources that each transient alters.
+proc check::deck_head {title corner netlist pin} {
     variable options
-    variable max_step
-    variable stop
-    set vdd [dict get $corner vdd]
     set lines [list \
-        "* dur_cfgbit_1 PA single writes against the timing bench, [dict get $corner name] corner" \
+        "* $title, [dict get $corner name] corner" \
         ".lib [file join [char::kit_root] libs.tech ngspice models cornerMOSlv.lib] [dict get $corner mos]" \
         ".include \"$netlist\"" \
         ".temp [dict get $corner temp]" \
         ".option $options" \
         "xdut [timing::ports $netlist] dur_cfgbit_1" \
-        "vvdd vdd 0 $vdd" \
+        "vvdd vdd 0 [dict get $corner vdd]" \
         "vvss vss 0 0" \
-        "vd d 0 pwl(0 0 1 0)" \
-        "vpa pa 0 pwl(0 0 1 0)" \
-        "vpb pb 0 0" \
-        "vpc pc 0 0" \
-        "vnrm nrm 0 0" \
-        "vre re 0 0" \
-        "cq q 0 1f" \
-        "crb rb 0 1f" \
-        ".control"]
+        "vd d 0 pwl(0 0 1 0)"]
+    foreach other {pa pb pc} {
+        lappend lines [expr {$other eq [string tolower $pin] ? "v$other $other 0 pwl(0 0 1 0)" : "v$other $other 0 0"}]
+    }
+    lappend lines "vnrm nrm 0 0" "vre re 0 0" "cq q 0 1f" "crb rb 0 1f" ".control"
+}
+
+proc check::deck {corner netlist cases slew} {
+    variable node
+    variable max_step
+    variable stop
+    set vdd [dict get $corner vdd]
+    set lines [deck_head "dur_cfgbit_1 PA single writes against the timing bench" $corner $netlist PA]
     set names {}
     set index 0
     foreach case $cases {
@@ -220,23 +222,10 @@ proc check::held_sources {edge setup vdd slew} {
 }
 
 proc check::held_deck {corner netlist pin node edge slew setups} {
-    variable options
     variable held_max_step
     set vdd [dict get $corner vdd]
-    set lines [list \
-        "* dur_cfgbit_1 setup on $pin from a copy that has held the old value, [dict get $corner name] corner" \
-        ".lib [file join [char::kit_root] libs.tech ngspice models cornerMOSlv.lib] [dict get $corner mos]" \
-        ".include \"$netlist\"" \
-        ".temp [dict get $corner temp]" \
-        ".option $options" \
-        "xdut [timing::ports $netlist] dur_cfgbit_1" \
-        "vvdd vdd 0 $vdd" \
-        "vvss vss 0 0" \
-        "vd d 0 pwl(0 0 1 0)"]
-    foreach other {PA PB PC} {
-        lappend lines [expr {$other eq $pin ? "vpulse [string tolower $other] 0 pwl(0 0 1 0)" : "v[string tolower $other] [string tolower $other] 0 0"}]
-    }
-    lappend lines "vnrm nrm 0 0" "vre re 0 0" "cq q 0 1f" "crb rb 0 1f" ".control"
+    set lines [deck_head "dur_cfgbit_1 setup on $pin from a copy that has held the old value" $corner $netlist $pin]
+    set source v[string tolower $pin]
     set names {}
     set index 0
     foreach setup $setups {
@@ -244,7 +233,7 @@ proc check::held_deck {corner netlist pin node edge slew setups} {
         set stop [expr {[dict get $sources after] + 100e-12}]
         lappend lines \
             "alter @vd\[pwl\] = \[ [lmap value [dict get $sources data] {format %.12g $value}] \]" \
-            "alter @vpulse\[pwl\] = \[ [lmap value [dict get $sources pulse] {format %.12g $value}] \]" \
+            "alter @$source\[pwl\] = \[ [lmap value [dict get $sources pulse] {format %.12g $value}] \]" \
             "tran 1e-12 [format %.12g $stop] 0 [format %.6g $held_max_step]"
         foreach moment {start before after} {
             lappend lines "meas tran $moment find v(xdut.$node) at=[format %.12g [dict get $sources $moment]]" \
