@@ -299,8 +299,9 @@ test measure-histories {setup takes the history that needs the longer lead and h
 
 test steps-resolution {a bracket is halved until it is no wider than the resolution} -body {
     list [timing::steps 0.0 0.25] [timing::steps 0.0 64.0] [timing::steps 0.0 64.01] [timing::steps -94.6 0.0] \
+        [timing::steps 0.0 12.8 0.1] [timing::steps 0.0 12.81 0.1] \
         [error_of {timing::steps 5.0 5.0}] [error_of {timing::steps 5.0 1.0}]
-} -result {0 8 9 9 {5.0 to 5.0 is no bracket} {5.0 to 1.0 is no bracket}}
+} -result {0 8 9 9 7 8 {5.0 to 5.0 is no bracket} {5.0 to 1.0 is no bracket}}
 
 test measure-never-stores {a copy that never stores fails the run and names the measurement} -setup {
     set timing::vdd 1.2

@@ -114,6 +114,33 @@ proc check::deck {corner netlist cases slew} {
     list [join $lines \n]\n $names
 }
 
+# A fresh run folder with the project's .spiceinit.
+proc check::folder {name} {
+    set folder [file join [timing::folder] $name]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $timing::root .spiceinit] [file join $folder .spiceinit]
+    return $folder
+}
+
+# One ngspice session of a deck's text; the values of the names it prints.
+proc check::session {folder name text names} {
+    set chan [open [file join $folder $name.sp] w]
+    puts -nonewline $chan $text
+    close $chan
+    if {[catch {exec -ignorestderr bash -c "cd [list $folder] && ngspice -b $name.sp > $name.log 2>&1"} message]} {
+        error "ngspice failed: $message; see [file join $folder $name.log]"
+    }
+    set chan [open [file join $folder $name.log] r]
+    set log [read $chan]
+    close $chan
+    set errors [char::log_errors $log]
+    if {[llength $errors]} {
+        error "ngspice reported [llength $errors] errors, first: [lindex $errors 0]"
+    }
+    char::read_values $log $names
+}
+
 proc check::run {} {
     variable corner
     variable pin
@@ -122,27 +149,11 @@ proc check::run {} {
     set timing::vdd [dict get $corner_data vdd]
     set slew [lindex [dict get [char::grid $timing::cell] constraint_slews] 0]
     set netlist [file join $timing::root build extracted $timing::cell.spice]
-    set folder [file join [timing::folder] check]
-    file delete -force $folder
-    file mkdir $folder
-    file copy [file join $timing::root .spiceinit] [file join $folder .spiceinit]
+    set folder [folder check]
 
     set cases [cases $measured]
     lassign [deck $corner_data $netlist $cases $slew] text names
-    set chan [open [file join $folder check.sp] w]
-    puts -nonewline $chan $text
-    close $chan
-    if {[catch {exec -ignorestderr bash -c "cd [list $folder] && ngspice -b check.sp > check.log 2>&1"} message]} {
-        error "ngspice failed: $message; see [file join $folder check.log]"
-    }
-    set chan [open [file join $folder check.log] r]
-    set log [read $chan]
-    close $chan
-    set errors [char::log_errors $log]
-    if {[llength $errors]} {
-        error "ngspice reported [llength $errors] errors, first: [lindex $errors 0]"
-    }
-    set values [char::read_values $log $names]
+    set values [session $folder check $text $names]
 
     # VERDICTS
     puts [format "%-11s %9s %-8s %9s %5s %9s  %s" figure measured side probe D "a_s (V)" verdict]
@@ -266,21 +277,8 @@ proc check::held_verdicts {edge values count} {
 
 proc check::held_judge {corner netlist pin node edge slew folder setups} {
     lassign [held_deck $corner $netlist $pin $node $edge $slew $setups] text names
-    set name held[incr ::check::held_sessions]
-    set chan [open [file join $folder $name.sp] w]
-    puts -nonewline $chan $text
-    close $chan
-    if {[catch {exec -ignorestderr bash -c "cd [list $folder] && ngspice -b $name.sp > $name.log 2>&1"} message]} {
-        error "ngspice failed: $message; see [file join $folder $name.log]"
-    }
-    set chan [open [file join $folder $name.log] r]
-    set log [read $chan]
-    close $chan
-    set errors [char::log_errors $log]
-    if {[llength $errors]} {
-        error "ngspice reported [llength $errors] errors, first: [lindex $errors 0]"
-    }
-    held_verdicts $edge [char::read_values $log $names] [llength $setups]
+    set values [session $folder held[incr ::check::held_sessions] $text $names]
+    held_verdicts $edge $values [llength $setups]
 }
 
 # Least setup in ps, to within held_resolution.
@@ -293,10 +291,7 @@ proc check::held_setup {corner_name pin node edge slew} {
     if {![file isfile $netlist]} {
         error "no extracted netlist $netlist"
     }
-    set folder [file join [timing::folder] held $corner_name-$pin-$edge]
-    file delete -force $folder
-    file mkdir $folder
-    file copy [file join $timing::root .spiceinit] [file join $folder .spiceinit]
+    set folder [folder [file join held $corner_name-$pin-$edge]]
     set ::check::held_sessions 0
 
     set judge [list [namespace current]::held_judge $corner $netlist $pin $node $edge $slew $folder]
@@ -306,8 +301,7 @@ proc check::held_setup {corner_name pin node edge slew} {
         lappend candidates [expr {$span * $at / ($held_coarse - 1)}]
     }
     lassign [timing::coarse $judge $candidates] low high
-    set steps [expr {int(ceil(log(($high - $low) / $held_resolution) / log(2)))}]
-    timing::bisect $judge $low $high $steps
+    timing::bisect $judge $low $high [timing::steps $low $high $held_resolution]
 }
 
 # LIBERTY

@@ -55,8 +55,10 @@ proc timing::coarse {judge candidates} {
 }
 
 # Halvings that bring a bracket to the resolution or below.
-proc timing::steps {low high} {
-    variable resolution
+proc timing::steps {low high {resolution {}}} {
+    if {$resolution eq {}} {
+        set resolution $::timing::resolution
+    }
     if {!($high > $low)} {
         error "$low to $high is no bracket"
     }
